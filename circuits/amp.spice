@@ -1,0 +1,131 @@
+* autodbl amp: differential cascode driving the doubler bases
+
+.subckt amp vcc vss vtail vamp vcas inp inn outp outn trap
+
+* base feed from vamp
+* About 1.1 kohm a side: under 15 mV of drop at the CE base current, and
+* high against the 40 ohm input reactance at 30 GHz, so the buffer's drive
+* is not shunted.
+xrfeed_p inp vamp vss rppd w=1u l=4u
+xrfeed_n inn vamp vss rppd w=1u l=4u
+
+* CE base stoppers
+* About 12 ohm a side: the CE pair drives its tail capacitance like a follower in
+* common mode and showed slightly negative input resistance near 70-100 GHz
+* (common-mode K down to -12 at tt and ff_cold).
+xrstop_p inp basep vss rsil w=4u l=6u
+xrstop_n inn basen vss rsil w=4u l=6u
+
+* CE pair
+* 12 cells a side at 0.5 mA: each cell has about 28 ohm of emitter
+* resistance, so spreading the current over more cells buys gain at the same
+* tail current. 1 mA peak a cell when switched.
+xqce_p1 cas_p basep tail vss npn13G2 Nx=1
+xqce_p2 cas_p basep tail vss npn13G2 Nx=1
+xqce_p3 cas_p basep tail vss npn13G2 Nx=1
+xqce_p4 cas_p basep tail vss npn13G2 Nx=1
+xqce_p5 cas_p basep tail vss npn13G2 Nx=1
+xqce_p6 cas_p basep tail vss npn13G2 Nx=1
+xqce_p7 cas_p basep tail vss npn13G2 Nx=1
+xqce_p8 cas_p basep tail vss npn13G2 Nx=1
+xqce_p9 cas_p basep tail vss npn13G2 Nx=1
+xqce_p10 cas_p basep tail vss npn13G2 Nx=1
+xqce_p11 cas_p basep tail vss npn13G2 Nx=1
+xqce_p12 cas_p basep tail vss npn13G2 Nx=1
+
+xqce_n1 cas_n basen tail vss npn13G2 Nx=1
+xqce_n2 cas_n basen tail vss npn13G2 Nx=1
+xqce_n3 cas_n basen tail vss npn13G2 Nx=1
+xqce_n4 cas_n basen tail vss npn13G2 Nx=1
+xqce_n5 cas_n basen tail vss npn13G2 Nx=1
+xqce_n6 cas_n basen tail vss npn13G2 Nx=1
+xqce_n7 cas_n basen tail vss npn13G2 Nx=1
+xqce_n8 cas_n basen tail vss npn13G2 Nx=1
+xqce_n9 cas_n basen tail vss npn13G2 Nx=1
+xqce_n10 cas_n basen tail vss npn13G2 Nx=1
+xqce_n11 cas_n basen tail vss npn13G2 Nx=1
+xqce_n12 cas_n basen tail vss npn13G2 Nx=1
+
+* CB pair
+* 6 cells a side at 1 mA, 2 mA peak a cell when switched (the model holds
+* below 3 mA). Fewer cells would keep the collector capacitance on the tank
+* lower but run past 3 mA at this tail current.
+xqcb_p1 outp vcas cas_p vss npn13G2 Nx=1
+xqcb_p2 outp vcas cas_p vss npn13G2 Nx=1
+xqcb_p3 outp vcas cas_p vss npn13G2 Nx=1
+xqcb_p4 outp vcas cas_p vss npn13G2 Nx=1
+xqcb_p5 outp vcas cas_p vss npn13G2 Nx=1
+xqcb_p6 outp vcas cas_p vss npn13G2 Nx=1
+
+xqcb_n1 outn vcas cas_n vss npn13G2 Nx=1
+xqcb_n2 outn vcas cas_n vss npn13G2 Nx=1
+xqcb_n3 outn vcas cas_n vss npn13G2 Nx=1
+xqcb_n4 outn vcas cas_n vss npn13G2 Nx=1
+xqcb_n5 outn vcas cas_n vss npn13G2 Nx=1
+xqcb_n6 outn vcas cas_n vss npn13G2 Nx=1
+
+* CB base bypass
+* 1.35 pF, 4 ohm at 30 GHz, right at the CB bases. The bases sit on the vcas
+* line itself so that the DC resistance from the base stays low for the
+* avalanche rule.
+xcbypass vcas vss cap_cmim w=30u l=30u
+
+* tail, 12 cells at 1 mA
+* Each is the bias block's tail cell, 100 ohm of rppd under the emitter. The
+* saturated swing on the doubler bases scales with this current, and 12 mA
+* puts it at 0.33-0.35 V peak at tt.
+xqtail1 tail vtail etail1 vss npn13G2 Nx=1
+xqtail2 tail vtail etail2 vss npn13G2 Nx=1
+xqtail3 tail vtail etail3 vss npn13G2 Nx=1
+xqtail4 tail vtail etail4 vss npn13G2 Nx=1
+xqtail5 tail vtail etail5 vss npn13G2 Nx=1
+xqtail6 tail vtail etail6 vss npn13G2 Nx=1
+xqtail7 tail vtail etail7 vss npn13G2 Nx=1
+xqtail8 tail vtail etail8 vss npn13G2 Nx=1
+xqtail9 tail vtail etail9 vss npn13G2 Nx=1
+xqtail10 tail vtail etail10 vss npn13G2 Nx=1
+xqtail11 tail vtail etail11 vss npn13G2 Nx=1
+xqtail12 tail vtail etail12 vss npn13G2 Nx=1
+xrtail1 etail1 vss vss rppd w=2u l=0.5u
+xrtail2 etail2 vss vss rppd w=2u l=0.5u
+xrtail3 etail3 vss vss rppd w=2u l=0.5u
+xrtail4 etail4 vss vss rppd w=2u l=0.5u
+xrtail5 etail5 vss vss rppd w=2u l=0.5u
+xrtail6 etail6 vss vss rppd w=2u l=0.5u
+xrtail7 etail7 vss vss rppd w=2u l=0.5u
+xrtail8 etail8 vss vss rppd w=2u l=0.5u
+xrtail9 etail9 vss vss rppd w=2u l=0.5u
+xrtail10 etail10 vss vss rppd w=2u l=0.5u
+xrtail11 etail11 vss vss rppd w=2u l=0.5u
+xrtail12 etail12 vss vss rppd w=2u l=0.5u
+
+* output loads
+* About 290 ohm a side in parallel with the coils. With the doubler's base
+* feed this sets the load that the tail current swings, and it damps the tank
+* for K well above 1.
+xrload_p vcc outp vss rppd w=2u l=2u
+xrload_n vcc outn vss rppd w=2u l=2u
+
+* common-mode trap
+* 150 fF from each output to the trap pin. A coil from the pin to VSS, outside
+* the block, resonates the 300 fF that the common mode sees near 60 GHz, so the
+* 2f common mode of the switched pair and of the class-B doubler inputs is
+* shorted before the doubler's tied collectors pass it on. The differential
+* mode sees 75 fF across the outputs, which the load coils absorb.
+xcsplit_p outp trap cap_cmim w=10u l=10u
+xcsplit_n outn trap cap_cmim w=10u l=10u
+
+* local supply bypass
+* 1.35 pF: the coils and loads return their RF current through vcc here.
+xcsupply vcc vss cap_cmim w=30u l=30u
+
+* wire load estimates, about 0.1 fF/um of route
+cwire_inp inp vss 5f
+cwire_inn inn vss 5f
+cwire_cas_p cas_p vss 3f
+cwire_cas_n cas_n vss 3f
+cwire_tail tail vss 5f
+cwire_outp outp vss 5f
+cwire_outn outn vss 5f
+
+.ends amp

@@ -1,0 +1,155 @@
+* autodbl osc: differential Colpitts, 30 GHz, 2-bit trim across the bases
+
+.subckt osc vcc vlogic vss vtail vbb trim1 trim0 basep basen colp coln
+
+* core, 6 cells a side at 1 mA each
+xqp1 colp basep emitp vss npn13G2 Nx=1
+xqp2 colp basep emitp vss npn13G2 Nx=1
+xqp3 colp basep emitp vss npn13G2 Nx=1
+xqp4 colp basep emitp vss npn13G2 Nx=1
+xqp5 colp basep emitp vss npn13G2 Nx=1
+xqp6 colp basep emitp vss npn13G2 Nx=1
+xqn1 coln basen emitn vss npn13G2 Nx=1
+xqn2 coln basen emitn vss npn13G2 Nx=1
+xqn3 coln basen emitn vss npn13G2 Nx=1
+xqn4 coln basen emitn vss npn13G2 Nx=1
+xqn5 coln basen emitn vss npn13G2 Nx=1
+xqn6 coln basen emitn vss npn13G2 Nx=1
+
+* tails, one tail cell per core cell
+xqtp1 emitp vtail etp1 vss npn13G2 Nx=1
+xqtp2 emitp vtail etp2 vss npn13G2 Nx=1
+xqtp3 emitp vtail etp3 vss npn13G2 Nx=1
+xqtp4 emitp vtail etp4 vss npn13G2 Nx=1
+xqtp5 emitp vtail etp5 vss npn13G2 Nx=1
+xqtp6 emitp vtail etp6 vss npn13G2 Nx=1
+xqtn1 emitn vtail etn1 vss npn13G2 Nx=1
+xqtn2 emitn vtail etn2 vss npn13G2 Nx=1
+xqtn3 emitn vtail etn3 vss npn13G2 Nx=1
+xqtn4 emitn vtail etn4 vss npn13G2 Nx=1
+xqtn5 emitn vtail etn5 vss npn13G2 Nx=1
+xqtn6 emitn vtail etn6 vss npn13G2 Nx=1
+xretp1 etp1 vss vss rppd w=2u l=0.5u
+xretp2 etp2 vss vss rppd w=2u l=0.5u
+xretp3 etp3 vss vss rppd w=2u l=0.5u
+xretp4 etp4 vss vss rppd w=2u l=0.5u
+xretp5 etp5 vss vss rppd w=2u l=0.5u
+xretp6 etp6 vss vss rppd w=2u l=0.5u
+xretn1 etn1 vss vss rppd w=2u l=0.5u
+xretn2 etn2 vss vss rppd w=2u l=0.5u
+xretn3 etn3 vss vss rppd w=2u l=0.5u
+xretn4 etn4 vss vss rppd w=2u l=0.5u
+xretn5 etn5 vss vss rppd w=2u l=0.5u
+xretn6 etn6 vss vss rppd w=2u l=0.5u
+
+* collector loads
+* About 20 ohm: 0.22 V peak of fundamental into the buffer. The 0.12 V of DC
+* drop keeps the base-collector junction out of forward bias at the top of a
+* 0.4 V base swing. Code 0 swings 0.5 V and forward biases it by about 0.25 V.
+xrload_p colp vcc vss rppd w=10u l=0.5u
+xrload_n coln vcc vss rppd w=10u l=0.5u
+
+* base-emitter capacitors
+* The pi capacitance of 6 cells alone gives about 3 mS of negative
+* conductance a side, too little against the 2 mS of the coil. 96 fF across
+* each base-emitter junction raises it to 8-11 mS.
+xcbe_p basep emitp cap_cmim w=8u l=8u
+xcbe_n basen emitn cap_cmim w=8u l=8u
+
+* emitter capacitors
+* 0.7 pF a side against about 0.14 pF from base to emitter sets the divider that
+* holds the base swing near 0.4 V at 12 mA. The two halves meet at emitmid,
+* which is tied to VSS through about 10 ohm. Without that tie the common mode
+* sees only the tail capacitance at the emitters, resonates near 55-60 GHz and
+* rings at the second harmonic, and with a hard tie it shows negative
+* conductance near 40 GHz.
+xce_p emitp emitmid cap_cmim w=21.5u l=21.5u
+xce_n emitn emitmid cap_cmim w=21.5u l=21.5u
+xrcm emitmid vss vss rppd w=20u l=0.5u
+
+* fixed base capacitors, centre codes 1 and 2 around 30.5 GHz
+* They are split to a midpoint that goes to VSS through about 280 ohm, which
+* the differential mode never sees. For the common mode it is a loss near its
+* 55-60 GHz resonance, where the emitter tie alone leaves almost no margin at
+* ff_cold.
+xcbb_p basep basemid cap_cmim w=2.55u l=2.55u
+xcbb_n basen basemid cap_cmim w=2.55u l=2.55u
+xrbm basemid vss vss rppd w=1u l=0.8u
+
+* trim bit 0, about 13 fF a side more when on
+xct0_p basep sw0_p cap_cmim w=3.6u l=3.6u
+xct0_n basen sw0_n cap_cmim w=3.6u l=3.6u
+xmsw0 sw0_p gate0 sw0_n vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+* 16 um: about 50 ohm on, 9 fF off at each side
+
+* trim bit 1, about 26 fF a side more when on
+xct1_p basep sw1_p cap_cmim w=5.1u l=5.1u
+xct1_n basen sw1_n cap_cmim w=5.1u l=5.1u
+xmsw1 sw1_p gate1 sw1_n vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+* 32 um: about 25 ohm on, 18 fF off at each side
+
+* switch source and drain bias
+* Each mid node is a divider from the inverted bit, the logic rail and VSS:
+* about half the rail when the switch is off and 0.12 of it when it is on. The
+* off switch then sees at most about 1 V across any pair of terminals with the
+* swing on top, and the on switch keeps VGS under VLOGIC although its drain
+* swings a little below its DC level.
+xrsd0_p sw0_p mid0 vss rppd w=0.5u l=40u
+xrsd0_n sw0_n mid0 vss rppd w=0.5u l=40u
+xrdiv0_h gateb0 mid0 vss rppd w=0.5u l=25.7u
+xrdiv0_x logic mid0 vss rppd w=0.5u l=80.8u
+xrdiv0_l mid0 vss vss rppd w=0.5u l=19.5u
+xrsd1_p sw1_p mid1 vss rppd w=0.5u l=40u
+xrsd1_n sw1_n mid1 vss rppd w=0.5u l=40u
+xrdiv1_h gateb1 mid1 vss rppd w=0.5u l=25.7u
+xrdiv1_x logic mid1 vss rppd w=0.5u l=80.8u
+xrdiv1_l mid1 vss vss rppd w=0.5u l=19.5u
+
+* local logic rail
+* The inverters and dividers run from this rail, 2-4% under VLOGIC, so that
+* the few microvolts of ripple that reach the inverter outputs cannot take
+* them past the 1.32 V limit at VLOGIC 1.32 V.
+xrlogic vlogic logic vss rppd w=2u l=2u
+xrbleed logic vss vss rppd w=0.5u l=58u
+xclogic logic vss cap_cmim w=12u l=12u
+
+* trim inputs
+* 100 kohm pull-downs hold a floating pin at code 0, and with the 1 kohm series
+* resistors they set the inverter inputs 1% under the pin, inside the limit
+* with the ripple that couples back through the inverter gates.
+xrtrimin0 trim0 trimin0 vss rppd w=0.5u l=1.9u
+xrpull0 trimin0 vss vss rppd w=0.5u l=194u
+xrtrimin1 trim1 trimin1 vss rppd w=0.5u l=1.9u
+xrpull1 trimin1 vss vss rppd w=0.5u l=194u
+
+* trim inverters, two per bit so that a high pin closes its switch
+xminv0a_n gateb0 trimin0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv0a_p gateb0 trimin0 logic logic sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv0b_n drive0 gateb0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv0b_p drive0 gateb0 logic logic sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xminv1a_n gateb1 trimin1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv1a_p gateb1 trimin1 logic logic sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv1b_n drive1 gateb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv1b_p drive1 gateb1 logic logic sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* switch gate filters
+* The switch couples some of the second-harmonic common mode into its gate.
+* 10 kohm and 0.2 pF keep most of that ripple off the inverter.
+xrgate0 drive0 gate0 vss rppd w=0.5u l=19.5u
+xcgate0 gate0 vss cap_cmim w=12u l=12u
+xrgate1 drive1 gate1 vss rppd w=0.5u l=19.5u
+xcgate1 gate1 vss cap_cmim w=12u l=12u
+
+* decoupling
+xcvbb vbb vss cap_cmim w=30u l=30u
+xcvcc vcc vss cap_cmim w=30u l=30u
+
+* wire load estimates, about 40 um of route on each RF node
+cwire_basep basep vss 4f
+cwire_basen basen vss 4f
+cwire_emitp emitp vss 4f
+cwire_emitn emitn vss 4f
+cwire_colp colp vss 4f
+cwire_coln coln vss 4f
+
+.ends osc

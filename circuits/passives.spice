@@ -1,0 +1,24 @@
+* autodbl lumped passives: coils, lines and the output match, never drawn
+
+* Coils are series L-R with the stated Q at the stated frequency, plus a shunt
+* capacitance to the substrate at each end. R is fixed, so Q grows with
+* frequency above f0 as it does for a spiral up to its first resonance. The
+* substrate capacitance is an estimate for a top-metal spiral (about 20 fF/nH,
+* split between the ends).
+
+.subckt coil a b vss l=100p q=15 f0=30g
+lseries a mid {l}
+rseries mid b {6.2832*f0*l/q}
+cpar_a a vss {10e-6*l}
+cpar_b b vss {10e-6*l}
+.ends coil
+
+* Top-metal interconnect as one lumped pi section: L and C per um of route for
+* a 4 um wide line over the substrate (about 0.5 pH/um and 0.1 fF/um), Q at f0.
+.subckt line a b vss len=50u q=15 f0=60g
+lseries a mid {0.5e-6*len}
+rseries mid b {6.2832*f0*0.5e-6*len/q}
+cend_a a vss {0.05e-9*len}
+cend_b b vss {0.05e-9*len}
+.ends line
+

@@ -1,0 +1,79 @@
+"""Terminal nets of the kit's npn and MOS devices, read from ngspice's expanded listing."""
+
+import math
+import re
+
+NPN = re.compile(r"^\s*\d+\s*:\s*q\.(\S+)\.qnpn13g2\s+(\S+)\s+(\S+)\s+(\S+)\s", re.I)
+MOS = re.compile(r"^\s*\d+\s*:\s*n\.(\S+)\.nsg13_lv_[np]mos\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s", re.I)
+
+
+class ListingError(ValueError):
+    """The listing holds no device, or a device line is cut off."""
+
+
+def parse_listing(text):
+    """npn instances as {path: (c, b, e)} and MOS as {path: (d, g, s, b)}."""
+    npn, mos = {}, {}
+    for line in text.splitlines():
+        if match := NPN.match(line):
+            npn[match[1]] = match.group(2, 3, 4)
+        elif match := MOS.match(line):
+            mos[match[1]] = match.group(2, 3, 4, 5)
+        elif re.match(r"^\s*\d+\s*:\s*[qn]\.\S+\.(qnpn13g2|nsg13_lv)", line, re.I):
+            raise ListingError(f"device line not understood: {line.strip()[:120]}")
+    if not npn and not mos:
+        raise ListingError("the listing holds no npn13G2 or sg13_lv device")
+    return npn, mos
+
+
+def voltage(net):
+    """ngspice expression for a net's voltage; the ground net has none."""
+    return "0" if net in ("0", "gnd") else f"v({net})"
+
+
+def difference(high, low):
+    return f"({voltage(high)}-{voltage(low)})"
+
+
+def peak_lines(npn, mos, tag="peak", npn_window=None):
+    """ngspice control lines that echo each device's peak stress as 'tag kind path value'.
+
+    npn_window names a 0/1 vector of the run that limits the npn peaks to where it is 1;
+    mos=None leaves the MOS devices out.
+    """
+    lines = []
+    mask = f" * {npn_window}" if npn_window else ""
+    for path, (collector, _, emitter) in sorted(npn.items()):
+        lines.append(f"let stress = vecmax({difference(collector, emitter)}{mask})")
+        lines.append(f"echo {tag} vce {path} $&stress")
+    for path, (drain, gate, source, _) in sorted((mos or {}).items()):
+        for pair in (difference(gate, source), difference(gate, drain), difference(drain, source)):
+            lines.append(f"let stress = vecmax(abs{pair})")
+            lines.append(f"echo {tag} mos {path} $&stress")
+    return lines
+
+
+def nets(npn, mos):
+    """Every terminal net that the peak lines read."""
+    found = {net for terminals in list(npn.values()) + list(mos.values()) for net in terminals}
+    return sorted(net for net in found if net not in ("0", "gnd"))
+
+
+def read_peaks(text, tag="peak"):
+    """Parse the echoed peaks into {'vce': {path: volts}, 'mos': {path: volts}}, largest per path."""
+    peaks = {"vce": {}, "mos": {}}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != [tag]:
+            continue
+        if len(words) != 4 or words[1] not in peaks:
+            raise ListingError(f"peak line not understood: {line.strip()}")
+        try:
+            value = float(words[3])
+        except ValueError as error:
+            raise ListingError(f"peak line not understood: {line.strip()}") from error
+        if not math.isfinite(value):
+            raise ListingError(f"peak line not understood: {line.strip()}")
+        kind = peaks[words[1]]
+        kind[words[2]] = max(value, kind.get(words[2], value))
+    return peaks

@@ -1,0 +1,64 @@
+import pytest
+
+from measure import devices
+from measure.devices import ListingError
+
+# lines in the form ngspice 45 prints them for 'listing e'
+LISTING = """
+   922 : q.xdut.xosc.xqcore1.qnpn13g2 xdut.colp xdut.basep xdut.xosc.ep xdut.xosc.xqcore1.s1 xdut.xosc.xqcore1.t xdut.xosc.xqcore1:npn13g2_nx_vbic dtemp=    0.000000000000000e+00     m=1
+   924 : r.xdut.xosc.xqcore1.rsub xdut.xosc.xqcore1.s1 0 r=   4.000000000000000e+02
+   930 : q.xdut.xbias.xqref.qnpn13g2 xdut.xbias.refc vtail xdut.xbias.refe xdut.xbias.xqref.s1 xdut.xbias.xqref.t xdut.xbias.xqref:npn13g2_nx_vbic dtemp=    0.000000000000000e+00     m=1
+   244 : n.xdut.xbias.xinv_n.nsg13_lv_nmos xdut.xbias.enb en 0 0 xdut.xbias.xinv_n:sg13g2_lv_nmos_psp w=    1.000000000000000e-06     l=    1.300000000000000e-07
+   245 : n.xdut.xbias.xinv_p.nsg13_lv_pmos xdut.xbias.enb en vlogic vlogic xdut.xbias.xinv_p:sg13g2_lv_pmos_psp w=    2.000000000000000e-06     l=    1.300000000000000e-07
+"""
+
+
+def test_listing_gives_terminals():
+    npn, mos = devices.parse_listing(LISTING)
+    assert npn["xdut.xosc.xqcore1"] == ("xdut.colp", "xdut.basep", "xdut.xosc.ep")
+    assert npn["xdut.xbias.xqref"] == ("xdut.xbias.refc", "vtail", "xdut.xbias.refe")
+    assert mos["xdut.xbias.xinv_n"] == ("xdut.xbias.enb", "en", "0", "0")
+    assert mos["xdut.xbias.xinv_p"] == ("xdut.xbias.enb", "en", "vlogic", "vlogic")
+    assert "0" not in devices.nets(npn, mos)
+
+
+def test_peak_lines_take_collector_less_emitter():
+    npn = {"xdut.xq": ("c", "b", "0")}
+    mos = {"xdut.xm": ("d", "g", "s", "0")}
+    lines = devices.peak_lines(npn, mos)
+    assert "let stress = vecmax((v(c)-0))" in lines
+    assert "let stress = vecmax(abs(v(g)-v(s)))" in lines
+    assert "let stress = vecmax(abs(v(g)-v(d)))" in lines
+    assert "let stress = vecmax(abs(v(d)-v(s)))" in lines
+    windowed = devices.peak_lines(npn, mos, npn_window="enabled")
+    assert "let stress = vecmax((v(c)-0) * enabled)" in windowed
+    assert "let stress = vecmax(abs(v(g)-v(s)))" in windowed
+    assert not any("v(g)" in line for line in devices.peak_lines(npn, None, npn_window="enabled"))
+
+
+def test_peaks_keep_the_largest_in_either_order():
+    first = "peak mos xdut.xm 0.8\npeak mos xdut.xm 1.3\npeak vce xdut.xq 1.1\n"
+    second = "peak vce xdut.xq 1.1\npeak mos xdut.xm 1.3\npeak mos xdut.xm 0.8\n"
+    for text in (first, second):
+        peaks = devices.read_peaks(text)
+        assert peaks["mos"] == {"xdut.xm": 1.3}
+        assert peaks["vce"] == {"xdut.xq": 1.1}
+
+
+def test_cut_device_line_fails():
+    with pytest.raises(ListingError, match="not understood"):
+        devices.parse_listing("   922 : q.xdut.xq.qnpn13g2 c b\n")
+
+
+def test_empty_listing_fails():
+    with pytest.raises(ListingError, match="no npn13G2"):
+        devices.parse_listing("Circuit: nothing here\n")
+
+
+def test_garbled_peak_fails():
+    with pytest.raises(ListingError, match="not understood"):
+        devices.read_peaks("peak vce xdut.xq nan?\n")
+    with pytest.raises(ListingError, match="not understood"):
+        devices.read_peaks("peak vce xdut.xq\n")
+    with pytest.raises(ListingError, match="not understood"):
+        devices.read_peaks("peak vce xdut.xq nan\n")

@@ -1,0 +1,169 @@
+# Design notes
+
+Each entry is a failure we hit while designing, with its cause and the fix. Figures are
+schematic simulations at the corner named.
+
+## Bias
+
+**Saturated npn switches stop the transient.** The first bias used npn13G2 switches, driven
+hard into saturation, for the helper base, the class-B stack and the ground of a VBE
+multiplier that made vamp. With EN high at time zero, ngspice stopped at the first time point
+("timestep too small" on the switch or the multiplier) at tt, ss_cold and ff_cold, with and
+without self-heating. The kit's VBIC model does not converge there. Fix: the helper base is
+pulled down by two sg13_lv NMOS in series, the upper gate on VLOGIC, and vamp now comes from a
+follower off the IREF pin, which needs no switch at all.
+
+**A switch base divider starved the switch at ss_cold.** With VLOGIC at 1.08 V and a VBE of
+0.82 V, the 10 kohm base-emitter resistor took nearly all the drive, so the helper stayed on
+with EN low and VCC drew 1.1 mA. Fix: no divider (the inverter holds the base low), and later
+the NMOS pull-downs above.
+
+**The line rose slowly on enable.** The helper collector resistor (3 kohm) limited the current
+that charges the tail line to about 0.3 mA, so vtail took 1.3 ns to reach 98 %. Fix: a 0.95 pF
+reservoir on the helper collector and a smaller line capacitor (0.2 pF).
+
+**The pin crept after enable.** With EN low, IREF flowed into resistors that held the pin
+0.1 to 0.2 V under its operating voltage, and IREF alone then had to charge the pin
+capacitance, which dragged vtail and vcas for several nanoseconds. Fix: the class-B stack is
+fed from the helper base, so that the helper feed carries a fifth of IREF when enabled and all
+of it when disabled. The pin then sits at IREF x 21.5 kohm in both states (2.14 V disabled,
+2.19 V enabled at tt).
+
+**The bench's IREF source lost current.** A 100 kohm source resistance took 17 uA of the
+100 uA at the 1.7 V pin. The benches now give IREF 1 Mohm and 1 pF.
+
+**vdbl does not track what the doubler wants.** The translinear stack gives vdbl as twice a
+low-density VBE less the follower VBE, 0.62 / 0.67 / 0.51 / 0.69 V at tt / ss_cold / ss_hot /
+ff_cold. The doubler needs about 0.625 / 0.69 / 0.62 / 0.625 V, and its output moves about
+0.06 dB per mV. Open: ss_hot is 110 mV low and ff_cold 70 mV high.
+
+## Oscillator and buffer
+
+**Emitter-side trim covered about 1 %.** Capacitance across the emitters reaches the tank only
+through the base-emitter and emitter capacitor divider, squared. Fix: the trim pairs sit across
+the bases, with 16 and 32 um switches, for about 4 % a step.
+
+**Too little negative conductance.** The core's own base-emitter capacitance gave about 3 mS
+against about 2 mS of coil loss, a loop gain near 1.7. Fix: 96 fF cap_cmim from each base to
+its emitter.
+
+**Base swing of 0.85 to 0.96 V.** The tail current sets the swing through the capacitor divider.
+Fix: 0.7 pF emitter capacitors a side, a divider ratio near 0.15.
+
+**Common mode resonant near 55 to 60 GHz.** The floating emitter capacitor left the common mode
+ringing at 1.2 V peak to peak at the second harmonic. Fix: the emitter capacitors are split to a
+midpoint tied to VSS through about 10 ohm (a hard tie showed negative conductance near 40 GHz),
+and the fixed base capacitor is split to a midpoint with about 280 ohm to VSS.
+
+**On-state switch VGS of 1.24 V at tt.** The switch drain swings below a 0 V bias. Fix: a
+three-resistor divider puts the on-state source and drain at about 0.12 of the rail and the
+off state at about half.
+
+**Switch-gate ripple.** The inverter outputs reached 1.39 V at ff_cold. Fix: 10 kohm and 0.2 pF
+gate filters, and the trim logic runs from a local rail 2 to 4 % under VLOGIC.
+
+**Buffer tail VCE of 1.67 V at ff_cold.** Fix: 0.2 kohm in each buffer tail collector.
+
+**The amplifier's input pulled the buffer down.** Its 12 cells a side load each output with
+about 0.1 pF, which dropped the swing to 0.17 V through a 0.25 pF coupling capacitor. Fix:
+0.6 pF coupling capacitors.
+
+## Amplifier
+
+**Too little gain with 4 CE cells a side.** An npn13G2 cell has about 28.5 ohm of emitter
+resistance and a knee current near 2.25 mA, so a 1 mA cell gives about 15 mS, not 38 mS.
+Fix: 12 CE cells a side at 0.33 mA, about 4 dB more, with rppd loads setting the swing.
+
+**Load coil first guessed at 200 pH.** The output node holds only about 65 fF, so it resonated
+near 40 GHz. Fix: 430 pH, tuned by an AC sweep with the doubler as the load.
+
+**2f common mode on the doubler bases.** The first chain at tt gave only -19 dBm: the doubler
+bases carried 65 mV of 61 GHz common mode, which the tied collectors pass against the carrier,
+and 0.25 V of drive instead of 0.34 V. Ideal traps placed one at a time showed that no single
+source dominates: about half comes from the amplifier (mostly its cascode node), the rest from
+the class-B doubler inputs. A tail filter (64 pH, 100 fF) left 59 mV and a trap at the
+oscillator collectors made the bases worse. Fix: the architecture's trap, two 150 fF cap_cmim
+from the amplifier outputs to a midpoint and a 19 pH coil from there to VSS, tuned in the chain
+(9.4 mV at tt, code 2). The trap is sharp: 22 pH doubles the common mode.
+
+**The split capacitors detuned the load.** The drive fell from 0.256 to 0.213 V. Fix: 130 pH
+load coils in place of 430 pH.
+
+**Too little drive.** With the trap alone the drive was 0.246 V and p_out -7.3 dBm at 8 mA.
+Fix: 12 tail cells (12 mA), since the saturated output scales with the tail, and 6 CB cells a
+side to keep each under 2 mA peak. The chain gives +3.1 dBm at tt.
+
+**The CE pair saturated at the corners.** With vcas at 2.0 V the CE collectors sat 0.2 to
+0.3 V under the CE bases at DC, and the input swing drove the base-collector junctions 0.8 V
+forward at ss_hot, where ngspice stalled. Fix: the CB bases sit on VCC through 25 ohm. The CE
+pair then has about 1 V of VCE, and the CB pair one VBE plus the output swing.
+
+**Negative common-mode input resistance.** On the real bias, the amplifier's common-mode K fell
+to -12.7 at tt and -11.8 at ff_cold (|Scc11| up to 1.02 near 70 and 100 GHz): in common mode
+the CE pair drives its tail capacitance like a follower. Fix: about 12 ohm of rsil in series
+with each side's CE bases, for a common-mode K of at least 60 and 0.6 dB less gain.
+
+**Trap tuned by AC lands low.** The small-signal minimum is near 56 GHz with 19 pH, the
+large-signal one at 59.9 GHz. Fix: the trap is tuned in the chain run.
+
+## Doubler
+
+**Node impedance too high.** The series capacitor alone with an 85 pH coil put 57 ohm at the
+node, 0.40 V of swing and 3.03 V of peak VCE at ff_cold. Fix: a 20 fF shunt capacitor and an
+8 um series capacitor bring the node to 50 ohm.
+
+**30 GHz rejection short at wcs.** A 70 pH feed coil gave 9.7 dB of rejection at wcs. Fix:
+65 pH gives at least 10.5 dB.
+
+**vdbl at 0.58 V is too low.** It gives about 4.5 mA of I2, roughly 4 dB short. The doubler
+needs 0.625 V at tt.
+
+**Thermal settling in the drive sweep.** The 4.9 ns thermal time constant of a cell would need
+20 ns per drive step. Fix: each cell's thermal node starts from an .ic iterated with the drive
+amplitude.
+
+## Chain
+
+**The chain bench took 16 CPU-minutes.** The tank noise changed every 0.25 ps and forced a
+breakpoint at every step. Fix: a new noise sample every 2 ps, still white far past 90 GHz, and
+1.2 ns trim runs (the oscillator settles by 0.6 ns after its kick). The bench now takes about
+10 CPU-minutes, over the 5 minutes the architecture aims at.
+
+**The doubler collector peak reached 3.03 V at tt.** With vdbl at 0.62 V the chain gave
++3.1 dBm and the peak VCE of the doubler passed the 3.0 V allowed under the low-impedance rule.
+Fix: vdbl 20 mV lower at tt (the class-B stack lost its 1 kohm).
+
+**The chain stalled at ss_cold and ss_hot.** ngspice stopped with 'timestep too small' at 1.9
+to 5.5 ns, first on the vdbl follower's tail-cell sinks, whose collectors sat on vdbl 0.3 to
+0.4 V under their bases, then on oscillator tails and amplifier CE cells that touch saturation
+on a swing peak during start-up. Fix: the vdbl follower sinks into a 200 ohm rppd instead of
+tail cells, and the chain decks run with gmin at 1e-10 S and 1 Gohm from every node to ground
+(under 1 uA in all). Trapezoidal or Gear integration, tighter tolerances and gmin alone did
+not get through.
+
+**Thin-oxide devices at exactly VLOGIC.** At ff_cold VLOGIC is 1.32 V, the stress limit, so
+the enable inverter and the switch gates read 1.32 to 1.36 V with edge coupling. Fix: the enable
+logic runs from a local rail about 3 % under VLOGIC (2 kohm feed, 60 kohm bleed, 0.3 pF).
+
+**Stress read over the whole run.** Measured from the enable edge, vce_peak_v read 2.5 V on
+the bias devices, which sit at VCC with no current until the line comes up. The helper also
+charges the line from its collector reservoir at VCC, so for about 0.1 ns it conducts near
+0.5 mA with 2 to 2.5 V across it. The chain bench now judges npn stress over the steady last
+2 ns and prints the start-up peak apart as vce_startup_v. Open: during start-up the doubler
+collectors reach 3.3 to 3.7 V, over the 3.0 V allowed under the low-impedance rule.
+
+**The reference npn at the corners.** With 5 kohm ahead of its collector, the reference npn
+reached 1.62 to 1.73 V of VCE at ss_cold, ss_hot and ff_cold, where the pin sits higher. Fix:
+8 kohm, for at most 1.50 V.
+
+## Benches
+
+**ngspice forgets save lists on reset.** Device-current vectors were missing after `reset`
+in a stepped run and the bench printed zeros. Fix: `save` after every `reset`.
+
+**An aborted transient printed zeros.** It left one-point vectors that `meas` turned into
+zeros. Fix: each figure is checked for length before it is printed.
+
+**A listing run with no analysis exits with status 1.** The chain bench reads the device
+list from `listing e`; ngspice reports an empty netlist when no analysis follows. Fix: the
+listing run solves the operating point first, which also checks it.
