@@ -26,16 +26,17 @@ reservoir on the helper collector and a smaller line capacitor (0.2 pF).
 0.1 to 0.2 V under its operating voltage, and IREF alone then had to charge the pin
 capacitance, which dragged vtail and vcas for several nanoseconds. Fix: the class-B stack is
 fed from the helper base, so that the helper feed carries a fifth of IREF when enabled and all
-of it when disabled. The pin then sits at IREF x 21.5 kohm in both states (2.14 V disabled,
-2.19 V enabled at tt).
+of it when disabled. The pin then sits near IREF x 21.5 kohm in both states (2.24 V disabled,
+2.21 V enabled at tt, off and op benches).
 
 **The bench's IREF source lost current.** A 100 kohm source resistance took 17 uA of the
 100 uA at the 1.7 V pin. The benches now give IREF 1 Mohm and 1 pF.
 
 **vdbl does not track what the doubler wants.** The translinear stack gives vdbl as twice a
-low-density VBE less the follower VBE, 0.62 / 0.67 / 0.51 / 0.69 V at tt / ss_cold / ss_hot /
-ff_cold. The doubler needs about 0.625 / 0.69 / 0.62 / 0.625 V, and its output moves about
-0.06 dB per mV. Open: ss_hot is 110 mV low and ff_cold 70 mV high.
+low-density VBE less the follower VBE, 0.60 / 0.66 / 0.52 / 0.67 V at tt / ss_cold / ss_hot /
+ff_cold (op bench). The doubler needs about 0.625 / 0.69 / 0.62 / 0.625 V, and its output moves about
+0.06 dB per mV. Open: ss_hot is about 100 mV low and ff_cold 45 mV high, which sets the corner misses of
+p_out, t_on, settle and vce_peak_lowz.
 
 ## Oscillator and buffer
 
