@@ -99,8 +99,8 @@ in `circuits/passives.spice`, placed only in the top level `circuits/autodbl.spi
 
 ## Budget
 
-The budget below is printed by `model/budget.py` (`make budget`) and sets each block's target at
-typical.
+The budget below is printed by `model/budget.py` (`make budget`), a hand model that sets each
+block's target at typical; its figures are not simulated.
 
 | Block | Target at typical | Gain, loss or level |
 |---|---|---|

@@ -1,7 +1,8 @@
 # Design notes
 
 Each entry is a failure we hit while designing, with its cause and the fix. Figures are
-schematic simulations at the corner named.
+schematic simulations at the corner named, from the project's benches or, where an entry says
+so, from short (1.5 ns) scratch runs of the whole chain with a kick in place of the tank noise.
 
 ## Bias
 
@@ -78,10 +79,10 @@ Fix: 12 CE cells a side at 0.33 mA, about 4 dB more, with rppd loads setting the
 **Load coil first guessed at 200 pH.** The output node holds only about 65 fF, so it resonated
 near 40 GHz. Fix: 430 pH, tuned by an AC sweep with the doubler as the load.
 
-**2f common mode on the doubler bases.** The first chain at tt gave only -19 dBm: the doubler
+**2f common mode on the doubler bases.** The first chain at tt gave only -19 dBm (chain bench): the doubler
 bases carried 65 mV of 61 GHz common mode, which the tied collectors pass against the carrier,
 and 0.25 V of drive instead of 0.34 V. Ideal traps placed one at a time showed that no single
-source dominates: about half comes from the amplifier (mostly its cascode node), the rest from
+source dominates (scratch runs): about half comes from the amplifier (mostly its cascode node), the rest from
 the class-B doubler inputs. A tail filter (64 pH, 100 fF) left 59 mV and a trap at the
 oscillator collectors made the bases worse. Fix: the architecture's trap, two 150 fF cap_cmim
 from the amplifier outputs to a midpoint and a 19 pH coil from there to VSS, tuned in the chain
@@ -90,9 +91,10 @@ from the amplifier outputs to a midpoint and a 19 pH coil from there to VSS, tun
 **The split capacitors detuned the load.** The drive fell from 0.256 to 0.213 V. Fix: 130 pH
 load coils in place of 430 pH.
 
-**Too little drive.** With the trap alone the drive was 0.246 V and p_out -7.3 dBm at 8 mA.
+**Too little drive.** With the trap alone the drive was 0.246 V and p_out -7.3 dBm at 8 mA
+(scratch runs).
 Fix: 12 tail cells (12 mA), since the saturated output scales with the tail, and 6 CB cells a
-side to keep each under 2 mA peak. The chain gives +3.1 dBm at tt.
+side to keep each under 2 mA peak. The chain bench gave +3.1 dBm at tt.
 
 **The CE pair saturated at the corners.** With vcas at 2.0 V the CE collectors sat 0.2 to
 0.3 V under the CE bases at DC, and the input swing drove the base-collector junctions 0.8 V
