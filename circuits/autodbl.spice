@@ -7,9 +7,10 @@ xlbn basen vbb vss coil l=156p q=15 f0=30g
 .ends autodbl_tank
 
 * bias, oscillator, buffer and amplifier with its load coils and trap
-.subckt autodbl_front vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vdbl
-xbias vcc vlogic vss iref en vtail vbb vamp vcas vdbl bias
-xosc vcc vlogic vss vtail vbb trim1 trim0 basep basen colp coln osc
+.subckt autodbl_front vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vdbl trap_scale=1
+xbias vcc vlogic vss iref en vtail vbb vamp vcas vdbl ven bias
+* the trim logic runs from the EN-switched logic rail
+xosc vcc ven vss vtail vbb trim1 trim0 basep basen colp coln osc
 xtank basep basen vbb vss autodbl_tank
 xlinecp colp bufinp vss line len=30u
 xlinecn coln bufinn vss line len=30u
@@ -17,22 +18,21 @@ xbuf vcc vss vtail bufinp bufinn bufoutp bufoutn buf
 xlineap bufoutp ampinp vss line len=40u
 xlinean bufoutn ampinn vss line len=40u
 xamp vcc vss vtail vamp vcas ampinp ampinn ampoutp ampoutn amptrap amp
-xlap vcc ampoutp vss coil l=130p q=15 f0=30g
-xlan vcc ampoutn vss coil l=130p q=15 f0=30g
+xlap vcc ampoutp vss coil l=60p q=15 f0=30g
+xlan vcc ampoutn vss coil l=60p q=15 f0=30g
 
-* amplifier common-mode trap, Q 15 at 60 GHz
-* Tuned in the chain for the least 2f common mode on the doubler bases at
-* code 2 (59.9 GHz), with the 50 um lines and the doubler's coupling caps in
-* the path. It is sharp: 22 pH instead of 19 pH doubles that common mode.
-xltrap amptrap vss vss coil l=19p q=15 f0=60g
+* amplifier common-mode trap: its route to VSS is the trap's inductance, and
+* trap_scale stretches it to test the trap's tolerance of a wrong route
+xltrap amptrap vss vss line len={14u*trap_scale}
 .ends autodbl_front
 
-.subckt autodbl vcc vlogic vss iref en trim1 trim0 rfout
-xfront vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vdbl autodbl_front
-xlinedp ampoutp dblinp vss line len=50u
-xlinedn ampoutn dblinn vss line len=50u
-xdbl vss vdbl dblinp dblinn col dblout dbl
+.subckt autodbl vcc vlogic vss iref en trim1 trim0 rfout trap_scale=1
+xfront vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vdbl autodbl_front trap_scale={trap_scale}
+* the doubler sits against the amplifier's outputs
+xlinedp ampoutp dblinp vss line len=20u
+xlinedn ampoutn dblinn vss line len=20u
+xdbl vcc vss vdbl dblinp dblinn col dblout vfeed dbl
 * match shunt feed coil, Q 15 at 60 GHz
-xlfeed vcc col vss coil l=65p q=15 f0=60g
+xlfeed vfeed col vss coil l=65p q=15 f0=60g
 xlineout dblout rfout vss line len=50u
 .ends autodbl

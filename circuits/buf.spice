@@ -53,8 +53,4 @@ xretn4 etn4 vss vss rppd w=2u l=0.5u
 xcout_p emitp outp cap_cmim w=20u l=20u
 xcout_n emitn outn cap_cmim w=20u l=20u
 
-* wire load estimates, about 40 um of route at each follower output
-cwire_emitp emitp vss 4f
-cwire_emitn emitn vss 4f
-
 .ends buf

@@ -1,6 +1,6 @@
 * Push-push frequency doubler with the series half of the output match
 
-.subckt dbl vss vdbl inp inn col rfout
+.subckt dbl vcc vss vdbl inp inn col rfout vfeed
 
 * input coupling, 0.94 pF (5.5 ohm at 30.5 GHz)
 xcinp inp bp cap_cmim w=25u l=25u
@@ -32,15 +32,18 @@ xqn6 col bn vss vss npn13G2
 xqn7 col bn vss vss npn13G2
 xqn8 col bn vss vss npn13G2
 
+* collector feed
+* The feed coil returns to vfeed, 33 ohm under VCC and bypassed, so the tied
+* collectors sit about 0.3 V under VCC at full drive. Their peak VCE is VCC plus
+* the swing, and this drop keeps it under 3 V at ff_cold (2.625 V) while the
+* trough keeps over 1.6 V at ss_cold.
+xrfeed vcc vfeed vss rppd w=10u l=1u
+xcfeed vfeed vss cap_cmim w=40u l=40u
+
 * output match: the feed coil (outside) resonates col, these set 50 ohm there
 * 97 fF series, 27 ohm at 61 GHz, for >= 10 dB rejection at 30 GHz
 xcout col rfout cap_cmim w=8u l=8u
 * 20 fF shunt so that the coil can be smaller, for rejection at 30 GHz
 xcshunt col vss cap_cmim w=3.6u l=3.6u
-
-* wire load estimates at 0.1 fF/um: 80 um of base route a side, 150 um at col
-cwire_bp bp vss 8f
-cwire_bn bn vss 8f
-cwire_col col vss 15f
 
 .ends dbl

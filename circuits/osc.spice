@@ -43,11 +43,12 @@ xretn5 etn5 vss vss rppd w=2u l=0.5u
 xretn6 etn6 vss vss rppd w=2u l=0.5u
 
 * collector loads
-* About 20 ohm: 0.22 V peak of fundamental into the buffer. The 0.12 V of DC
-* drop keeps the base-collector junction out of forward bias at the top of a
-* 0.4 V base swing. Code 0 swings 0.5 V and forward biases it by about 0.25 V.
-xrload_p colp vcc vss rppd w=10u l=0.5u
-xrload_n coln vcc vss rppd w=10u l=0.5u
+* About 30 ohm: 0.3 V peak of fundamental into the buffer, which is enough to
+* hold the amplifier in limiting at ss_hot. The 0.18 V of DC drop keeps the
+* base-collector junction within 0.2 V of forward bias at the top of the base
+* swing, even at ff_cold where the swing is largest.
+xrload_p colp vcc vss rppd w=10u l=0.9u
+xrload_n coln vcc vss rppd w=10u l=0.9u
 
 * base-emitter capacitors
 * The pi capacitance of 6 cells alone gives about 3 mS of negative
@@ -79,14 +80,17 @@ xrbm basemid vss vss rppd w=1u l=0.8u
 * trim bit 0, about 13 fF a side more when on
 xct0_p basep sw0_p cap_cmim w=3.6u l=3.6u
 xct0_n basen sw0_n cap_cmim w=3.6u l=3.6u
-xmsw0 sw0_p gate0 sw0_n vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-* 16 um: about 50 ohm on, 9 fF off at each side
+* 16 um in two mirrored halves: about 50 ohm on, 9 fF off at each side, and the
+* same junction area on both bases
+xmsw0a sw0_p gate0 sw0_n vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmsw0b sw0_n gate0 sw0_p vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * trim bit 1, about 26 fF a side more when on
 xct1_p basep sw1_p cap_cmim w=5.1u l=5.1u
 xct1_n basen sw1_n cap_cmim w=5.1u l=5.1u
-xmsw1 sw1_p gate1 sw1_n vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
-* 32 um: about 25 ohm on, 18 fF off at each side
+* 32 um in two mirrored halves: about 25 ohm on, 18 fF off at each side
+xmsw1a sw1_p gate1 sw1_n vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xmsw1b sw1_n gate1 sw1_p vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 
 * switch source and drain bias
 * Each mid node is a divider from the inverted bit, the logic rail and VSS:
@@ -134,22 +138,15 @@ xminv1b_p drive1 gateb1 logic logic sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1
 
 * switch gate filters
 * The switch couples some of the second-harmonic common mode into its gate.
-* 10 kohm and 0.2 pF keep most of that ripple off the inverter.
-xrgate0 drive0 gate0 vss rppd w=0.5u l=19.5u
+* 2 kohm and 0.2 pF keep most of that ripple off the inverter and settle in
+* 0.4 ns, since the logic only powers up with EN.
+xrgate0 drive0 gate0 vss rppd w=0.5u l=3.6u
 xcgate0 gate0 vss cap_cmim w=12u l=12u
-xrgate1 drive1 gate1 vss rppd w=0.5u l=19.5u
+xrgate1 drive1 gate1 vss rppd w=0.5u l=3.6u
 xcgate1 gate1 vss cap_cmim w=12u l=12u
 
 * decoupling
 xcvbb vbb vss cap_cmim w=30u l=30u
 xcvcc vcc vss cap_cmim w=30u l=30u
-
-* wire load estimates, about 40 um of route on each RF node
-cwire_basep basep vss 4f
-cwire_basen basen vss 4f
-cwire_emitp emitp vss 4f
-cwire_emitn emitn vss 4f
-cwire_colp colp vss 4f
-cwire_coln coln vss 4f
 
 .ends osc
