@@ -70,10 +70,11 @@ xqcb_n6 outn vcas cas_n vss npn13G2 Nx=1
 * avalanche rule.
 xcbypass vcas vss cap_cmim w=30u l=30u
 
-* tail, 12 cells at 1 mA
-* Each is the bias block's tail cell, 100 ohm of rppd under the emitter. The
-* saturated swing on the doubler bases scales with this current, and 12 mA
-* puts it at 0.33-0.35 V peak at tt.
+* tail, 24 cells at 0.5 mA
+* Each cell has 235 ohm of rppd under its emitter, twice the drop per cell of
+* the other tails. The limited output follows this current, and the heavier
+* degeneration and the lower power per cell cut its rise as the cells warm up
+* after EN to a quarter.
 xqtail1 tail vtail etail1 vss npn13G2 Nx=1
 xqtail2 tail vtail etail2 vss npn13G2 Nx=1
 xqtail3 tail vtail etail3 vss npn13G2 Nx=1
@@ -86,18 +87,42 @@ xqtail9 tail vtail etail9 vss npn13G2 Nx=1
 xqtail10 tail vtail etail10 vss npn13G2 Nx=1
 xqtail11 tail vtail etail11 vss npn13G2 Nx=1
 xqtail12 tail vtail etail12 vss npn13G2 Nx=1
-xrtail1 etail1 vss vss rppd w=2u l=0.5u
-xrtail2 etail2 vss vss rppd w=2u l=0.5u
-xrtail3 etail3 vss vss rppd w=2u l=0.5u
-xrtail4 etail4 vss vss rppd w=2u l=0.5u
-xrtail5 etail5 vss vss rppd w=2u l=0.5u
-xrtail6 etail6 vss vss rppd w=2u l=0.5u
-xrtail7 etail7 vss vss rppd w=2u l=0.5u
-xrtail8 etail8 vss vss rppd w=2u l=0.5u
-xrtail9 etail9 vss vss rppd w=2u l=0.5u
-xrtail10 etail10 vss vss rppd w=2u l=0.5u
-xrtail11 etail11 vss vss rppd w=2u l=0.5u
-xrtail12 etail12 vss vss rppd w=2u l=0.5u
+xqtail13 tail vtail etail13 vss npn13G2 Nx=1
+xqtail14 tail vtail etail14 vss npn13G2 Nx=1
+xqtail15 tail vtail etail15 vss npn13G2 Nx=1
+xqtail16 tail vtail etail16 vss npn13G2 Nx=1
+xqtail17 tail vtail etail17 vss npn13G2 Nx=1
+xqtail18 tail vtail etail18 vss npn13G2 Nx=1
+xqtail19 tail vtail etail19 vss npn13G2 Nx=1
+xqtail20 tail vtail etail20 vss npn13G2 Nx=1
+xqtail21 tail vtail etail21 vss npn13G2 Nx=1
+xqtail22 tail vtail etail22 vss npn13G2 Nx=1
+xqtail23 tail vtail etail23 vss npn13G2 Nx=1
+xqtail24 tail vtail etail24 vss npn13G2 Nx=1
+xrtail1 etail1 vss vss rppd w=1u l=0.65u
+xrtail2 etail2 vss vss rppd w=1u l=0.65u
+xrtail3 etail3 vss vss rppd w=1u l=0.65u
+xrtail4 etail4 vss vss rppd w=1u l=0.65u
+xrtail5 etail5 vss vss rppd w=1u l=0.65u
+xrtail6 etail6 vss vss rppd w=1u l=0.65u
+xrtail7 etail7 vss vss rppd w=1u l=0.65u
+xrtail8 etail8 vss vss rppd w=1u l=0.65u
+xrtail9 etail9 vss vss rppd w=1u l=0.65u
+xrtail10 etail10 vss vss rppd w=1u l=0.65u
+xrtail11 etail11 vss vss rppd w=1u l=0.65u
+xrtail12 etail12 vss vss rppd w=1u l=0.65u
+xrtail13 etail13 vss vss rppd w=1u l=0.65u
+xrtail14 etail14 vss vss rppd w=1u l=0.65u
+xrtail15 etail15 vss vss rppd w=1u l=0.65u
+xrtail16 etail16 vss vss rppd w=1u l=0.65u
+xrtail17 etail17 vss vss rppd w=1u l=0.65u
+xrtail18 etail18 vss vss rppd w=1u l=0.65u
+xrtail19 etail19 vss vss rppd w=1u l=0.65u
+xrtail20 etail20 vss vss rppd w=1u l=0.65u
+xrtail21 etail21 vss vss rppd w=1u l=0.65u
+xrtail22 etail22 vss vss rppd w=1u l=0.65u
+xrtail23 etail23 vss vss rppd w=1u l=0.65u
+xrtail24 etail24 vss vss rppd w=1u l=0.65u
 
 * output loads
 * About 290 ohm a side in parallel with the coils. With the doubler's base

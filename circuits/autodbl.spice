@@ -2,8 +2,8 @@
 
 * Colpitts base coils, Q 15 at 30 GHz
 .subckt autodbl_tank basep basen vbb vss
-xlbp basep vbb vss coil l=156p q=15 f0=30g
-xlbn basen vbb vss coil l=156p q=15 f0=30g
+xlbp basep vbb vss coil l=138p q=15 f0=30g
+xlbn basen vbb vss coil l=138p q=15 f0=30g
 .ends autodbl_tank
 
 * bias, oscillator, buffer and amplifier with its load coils and trap
@@ -28,9 +28,9 @@ xltrap amptrap vss vss line len={14u*trap_scale}
 
 .subckt autodbl vcc vlogic vss iref en trim1 trim0 rfout trap_scale=1
 xfront vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vdbl autodbl_front trap_scale={trap_scale}
-* the doubler sits against the amplifier's outputs
-xlinedp ampoutp dblinp vss line len=20u
-xlinedn ampoutn dblinn vss line len=20u
+* the doubler sits above the amplifier, its inputs about 50 um from the outputs
+xlinedp ampoutp dblinp vss line len=50u
+xlinedn ampoutn dblinn vss line len=50u
 xdbl vcc vss vdbl dblinp dblinn col dblout vfeed dbl
 * match shunt feed coil, Q 15 at 60 GHz
 xlfeed vfeed col vss coil l=65p q=15 f0=60g

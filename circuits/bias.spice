@@ -60,12 +60,12 @@ xmtail_off vtail pgate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p 
 xcline vtail vss cap_cmim w=12u l=12u
 
 * vdbl: a fixed fraction of vref
-* 0.66 x vref follows the doubler's turn-on voltage at its peak current over
+* 0.68 x vref follows the doubler's turn-on voltage at its peak current over
 * process and temperature. The divider also loads the helpers. Its 110 ohm
 * source settles the doubler's coupling capacitors (about 2 pF, whose other
 * plates sit on VCC through the amplifier's coils) in about 1 ns.
 xmpassd vdtop pgate vref vref sg13_lv_pmos w=200u l=0.13u ng=20 as=47.2p ad=38p ps=276.5u pd=207.6u
-xrdbl_hi vdtop vdbl vss rppd w=4u l=2.31u
+xrdbl_hi vdtop vdbl vss rppd w=4u l=2.05u
 xrdbl_lo vdbl vss vss rppd w=2u l=2.24u
 xmdbl_off vdbl pgate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 

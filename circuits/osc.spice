@@ -16,31 +16,58 @@ xqn4 coln basen emitn vss npn13G2 Nx=1
 xqn5 coln basen emitn vss npn13G2 Nx=1
 xqn6 coln basen emitn vss npn13G2 Nx=1
 
-* tails, one tail cell per core cell
+* tails, two cells of 0.5 mA per core cell
+* 235 ohm of rppd under each emitter: half the power per cell and twice the
+* drop of the other tails' 100 ohm. The amplitude follows the tail current, and
+* this cuts its rise as the tails warm up after EN to under a third.
 xqtp1 emitp vtail etp1 vss npn13G2 Nx=1
 xqtp2 emitp vtail etp2 vss npn13G2 Nx=1
 xqtp3 emitp vtail etp3 vss npn13G2 Nx=1
 xqtp4 emitp vtail etp4 vss npn13G2 Nx=1
 xqtp5 emitp vtail etp5 vss npn13G2 Nx=1
 xqtp6 emitp vtail etp6 vss npn13G2 Nx=1
+xqtp7 emitp vtail etp7 vss npn13G2 Nx=1
+xqtp8 emitp vtail etp8 vss npn13G2 Nx=1
+xqtp9 emitp vtail etp9 vss npn13G2 Nx=1
+xqtp10 emitp vtail etp10 vss npn13G2 Nx=1
+xqtp11 emitp vtail etp11 vss npn13G2 Nx=1
+xqtp12 emitp vtail etp12 vss npn13G2 Nx=1
 xqtn1 emitn vtail etn1 vss npn13G2 Nx=1
 xqtn2 emitn vtail etn2 vss npn13G2 Nx=1
 xqtn3 emitn vtail etn3 vss npn13G2 Nx=1
 xqtn4 emitn vtail etn4 vss npn13G2 Nx=1
 xqtn5 emitn vtail etn5 vss npn13G2 Nx=1
 xqtn6 emitn vtail etn6 vss npn13G2 Nx=1
-xretp1 etp1 vss vss rppd w=2u l=0.5u
-xretp2 etp2 vss vss rppd w=2u l=0.5u
-xretp3 etp3 vss vss rppd w=2u l=0.5u
-xretp4 etp4 vss vss rppd w=2u l=0.5u
-xretp5 etp5 vss vss rppd w=2u l=0.5u
-xretp6 etp6 vss vss rppd w=2u l=0.5u
-xretn1 etn1 vss vss rppd w=2u l=0.5u
-xretn2 etn2 vss vss rppd w=2u l=0.5u
-xretn3 etn3 vss vss rppd w=2u l=0.5u
-xretn4 etn4 vss vss rppd w=2u l=0.5u
-xretn5 etn5 vss vss rppd w=2u l=0.5u
-xretn6 etn6 vss vss rppd w=2u l=0.5u
+xqtn7 emitn vtail etn7 vss npn13G2 Nx=1
+xqtn8 emitn vtail etn8 vss npn13G2 Nx=1
+xqtn9 emitn vtail etn9 vss npn13G2 Nx=1
+xqtn10 emitn vtail etn10 vss npn13G2 Nx=1
+xqtn11 emitn vtail etn11 vss npn13G2 Nx=1
+xqtn12 emitn vtail etn12 vss npn13G2 Nx=1
+xretp1 etp1 vss vss rppd w=1u l=0.65u
+xretp2 etp2 vss vss rppd w=1u l=0.65u
+xretp3 etp3 vss vss rppd w=1u l=0.65u
+xretp4 etp4 vss vss rppd w=1u l=0.65u
+xretp5 etp5 vss vss rppd w=1u l=0.65u
+xretp6 etp6 vss vss rppd w=1u l=0.65u
+xretp7 etp7 vss vss rppd w=1u l=0.65u
+xretp8 etp8 vss vss rppd w=1u l=0.65u
+xretp9 etp9 vss vss rppd w=1u l=0.65u
+xretp10 etp10 vss vss rppd w=1u l=0.65u
+xretp11 etp11 vss vss rppd w=1u l=0.65u
+xretp12 etp12 vss vss rppd w=1u l=0.65u
+xretn1 etn1 vss vss rppd w=1u l=0.65u
+xretn2 etn2 vss vss rppd w=1u l=0.65u
+xretn3 etn3 vss vss rppd w=1u l=0.65u
+xretn4 etn4 vss vss rppd w=1u l=0.65u
+xretn5 etn5 vss vss rppd w=1u l=0.65u
+xretn6 etn6 vss vss rppd w=1u l=0.65u
+xretn7 etn7 vss vss rppd w=1u l=0.65u
+xretn8 etn8 vss vss rppd w=1u l=0.65u
+xretn9 etn9 vss vss rppd w=1u l=0.65u
+xretn10 etn10 vss vss rppd w=1u l=0.65u
+xretn11 etn11 vss vss rppd w=1u l=0.65u
+xretn12 etn12 vss vss rppd w=1u l=0.65u
 
 * collector loads
 * About 30 ohm: 0.3 V peak of fundamental into the buffer, which is enough to
