@@ -1,13 +1,15 @@
 # autodbl: 60 GHz LO source on IHP SG13G2
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS := bias osc buf amp dbl
 JOBS ?= $(shell nproc)
 
-.PHONY: chain check test signoff budget clean
+.PHONY: chain check test layout signoff budget crossed trap clean
 
-# whole chain at typical, schematic
-chain:
+# whole chain at typical, on the drawn blocks
+chain: layout
 	signoff sim signoff/autodbl.toml chain --corner tt --samples 0
 
 # unit tests, then every sign-off configuration
@@ -16,7 +18,12 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout: $(BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py circuits/%.spice
+	$(KLAYOUT_PYTHON) layout/$*.py
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
@@ -26,6 +33,17 @@ signoff:
 
 budget:
 	$(PYTHON) model/budget.py
+
+# each block's own bench at the crossed corners, outside CI
+crossed: layout
+	signoff sim corners/crossed.toml bias_block osc_block buf_block amp_block dbl_block --out build/crossed -j $(JOBS)
+
+# p_out at tt with the trap's route at 0.7 and 1.4 times its length, outside CI
+trap: layout
+	for scale in 0.7 1.4; do \
+		AUTODBL_TRAP_SCALE=$$scale signoff sim signoff/autodbl.toml chain --corner tt --samples 0 \
+			--out build/trap/$$scale || exit 1; \
+	done
 
 clean:
 	rm -rf build tests/cases/*.txt tests/cases/*.dat

@@ -1,28 +1,28 @@
 amp_sp: cascode amplifier S-parameters, four single-ended 50 ohm ports
 .include circuits/passives.spice
+.include benches/iref_source.spice
 
 vcc vcc 0 {vdd}
+vccref vccref 0 {vdd}
 vsense vcc vcc_amp 0
 
 * bias block, fed as in the chain
 vlog vlogic 0 {vlogic}
-iref 0 iref dc 100u
-riref iref 0 1meg
-ciref iref 0 1p
+xiref vccref iref 0 iref_source
 ven en_src 0 {vlogic}
 ren en_src en 1k
-xbias vcc vlogic 0 iref en vtail vbb vamp vcas vdbl bias
+xbias vcc vlogic 0 iref en vtail vbb vamp vcas vdbl ven bias
 
 * amplifier with its load coils and trap, lines and the doubler with its feed
 * coil and load, as in the chain
 xamp vcc_amp 0 vtail vamp vcas inp inn outp outn trap amp
-xcoil_p vcc_amp outp 0 coil l=130p q=15 f0=30g
-xcoil_n vcc_amp outn 0 coil l=130p q=15 f0=30g
-xtrap trap 0 0 coil l=19p q=15 f0=60g
+xcoil_p vcc_amp outp 0 coil l=60p q=15 f0=30g
+xcoil_n vcc_amp outn 0 coil l=60p q=15 f0=30g
+xtrap trap 0 0 line len=14u
 xline_p outp dblinp 0 line len=50u
 xline_n outn dblinn 0 line len=50u
-xdbl 0 vdbl dblinp dblinn col rfout dbl
-xfeed vcc col 0 coil l=65p q=15 f0=60g
+xdbl vcc 0 vdbl dblinp dblinn col rfout vfeed dbl
+xfeed vfeed col 0 coil l=65p q=15 f0=60g
 rload rfout 0 50
 
 * ports on the inputs and on the collectors, through DC blocks

@@ -3,35 +3,63 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from spice import BenchError, chain_includes, environment, listing, simulate  # noqa: E402
 
 from measure import devices, spectrum  # noqa: E402
 
 TARGET_GHZ = 61.0
 CODES = (0, 1, 2, 3)
-STEP = 0.25e-12
-# noise samples every 2 ps: white far past 90 GHz, and fewer breakpoints than at STEP
-NOISE_STEP = 2e-12
+STEP = 0.5e-12
+# noise samples every 10 ps: white to 50 GHz, well past the tank's band, with
+# few breakpoints for the integrator to restart at
+NOISE_STEP = 10e-12
 TRIM_STOP = 1.2e-9
 CHAIN_STOP = 20e-9
 EN_EDGE = 0.2e-9
 WINDOW = 2e-9
-IREF_PIN_CAP = "1p"
+DRIFT_FROM = 10e-9
+HOLD_FROM = 5e-9
+SETTLE_DB = 0.1
+# the trap route's length over its drawn value, for the make target that checks its tolerance
+TRAP_SCALE = float(os.environ.get("AUTODBL_TRAP_SCALE", "1"))
+LINE_TOLERANCE = 0.02
 
-# devices whose bases are held by a low impedance (the architecture, DC levels and device stress)
-LOW_IMPEDANCE = ("xdut.xfront.xosc.xqp", "xdut.xfront.xosc.xqn", "xdut.xfront.xamp.xqcb", "xdut.xdbl.xq")
+BIAS_LINES = {
+    "vtail": "xdut.xfront.vtail",
+    "vbb": "xdut.xfront.vbb",
+    "vamp": "xdut.xfront.vamp",
+    "vcas": "xdut.xfront.vcas",
+    "vdbl": "xdut.vdbl",
+    "iref": "iref",
+}
 
-SOURCES = f"""
-vcc vcc 0 {{vdd}}
-vlog vlogic 0 {{vlogic}}
-iref 0 iref dc 100u
-riref iref 0 1meg
-ciref iref 0 {IREF_PIN_CAP}
+# Bases held by a low impedance, with the DC resistance from the base to a
+# bypassed rail or a follower (the architecture, DC levels and device stress).
+# Every other npn must stay at or under 1.6 V at all times.
+LOW_IMPEDANCE_BASES = {
+    "vcc": (0, "diode-connected cells of vbb and vamp"),
+    "xdut.xfront.basep": (15, "oscillator core, coil to vbb"),
+    "xdut.xfront.basen": (15, "oscillator core, coil to vbb"),
+    "xdut.xfront.vtail": (50, "tail cells on the line driver and its pass"),
+    "xdut.xfront.xbuf.basep": (63, "buffer followers, stopper and oscillator load"),
+    "xdut.xfront.xbuf.basen": (63, "buffer followers, stopper and oscillator load"),
+    "xdut.xfront.vcas": (25, "amplifier cascode, vcas rail"),
+    "xdut.xdbl.bp": (200, "doubler, base feed and vdbl divider"),
+    "xdut.xdbl.bn": (200, "doubler, base feed and vdbl divider"),
+}
+
+SOURCES = """
+vcc vcc 0 {vdd}
+vccref vccref 0 {vdd}
+vlog vlogic 0 {vlogic}
+xiref vccref iref 0 iref_source
 ren en_src en 1k
 cen en 0 20f
 rtrim1 trim1_src trim1 1k
@@ -47,47 +75,9 @@ xdut vcc vlogic 0 iref en trim1 trim0 trimview
 """
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    try:
-        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("header", "netlist", "dir")}
-    except KeyError as error:
-        raise BenchError(f"{error} is not set: run this bench through signoff") from error
-
-
-def include_lines(paths):
-    # The kit's VBIC stalls ('timestep too small') when a tail or CE cell touches
-    # saturation on a swing peak during start-up at ss_cold and ss_hot. 1e-10 S of gmin
-    # and 1 Gohm from every node to ground, together under 1 uA, let the run through.
-    return "\n".join(f".include {path}" for path in paths) + "\n.option gmin=1e-10 rshunt=1e9"
-
-
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    output = done.stdout + done.stderr
-    failed = [line for line in output.splitlines()
-              if line.lower().startswith(("error", "doanalyses")) or "simulation(s) aborted" in line
-              or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failed:
-        raise BenchError(f"{name}: ngspice failed ({'; '.join(failed[:3]) or done.returncode}), see {log}")
-    return output
-
-
 def trim_levels(code, vlogic="{vlogic}"):
     return (f"vtrim1 trim1_src 0 {vlogic if code & 2 else 0}\n"
             f"vtrim0 trim0_src 0 {vlogic if code & 1 else 0}\n")
-
-
-def listing(folder, includes, circuit):
-    text = f"autodbl device listing\n{includes}\n{circuit}\n.control\nop\nlisting e\n.endc\n.end\n"
-    return devices.parse_listing(simulate(folder, "listing", text))
 
 
 def coil_noise(folder, includes, frequency):
@@ -157,16 +147,18 @@ wrdata trim{code}.txt vosc
 
 def chain_run(folder, includes, code, npn, mos, noise_sigma):
     circuit = SOURCES + trim_levels(code) + f"""
-xdut vcc vlogic 0 iref en trim1 trim0 rfout autodbl
+xdut vcc vlogic 0 iref en trim1 trim0 rfout autodbl trap_scale={TRAP_SCALE:g}
 rload rfout 0 50
 ven en_src 0 pwl(0 0 {EN_EDGE - 10e-12:.4g} 0 {EN_EDGE + 10e-12:.4g} {{vlogic}})
 * tank noise from the base coils' loss, sized by .noise; ngspice devices are silent
 inoisep xdut.xfront.basep xdut.xfront.vbb dc 0 trrandom(2 {NOISE_STEP:.3g} 0 {noise_sigma:.4g} 0)
 inoisen xdut.xfront.basen xdut.xfront.vbb dc 0 trrandom(2 {NOISE_STEP:.3g} 0 {noise_sigma:.4g} 0)
 """
-    wanted = ["vcc", "vlogic", "rfout", "en", "xdut.xfront.basep", "xdut.xfront.basen", "xdut.xdbl.bp", "xdut.xdbl.bn",
-              "xdut.xfront.colp", "xdut.xfront.coln", "xdut.xfront.ampinp", "xdut.xfront.ampinn"]
+    wanted = ["vcc", "vlogic", "rfout", "en", "iref", "xdut.xfront.basep", "xdut.xfront.basen", "xdut.xdbl.bp",
+              "xdut.xdbl.bn", "xdut.xfront.colp", "xdut.xfront.coln", "xdut.xfront.ampinp", "xdut.xfront.ampinn",
+              *BIAS_LINES.values()]
     saves = " ".join(f"v({net})" for net in sorted(set(devices.nets(npn, mos)) | set(wanted)))
+    lines = " ".join(f"v({net})" for net in BIAS_LINES.values())
     text = f"""autodbl chain at trim code {code}
 {includes}
 {circuit}
@@ -181,24 +173,40 @@ let vdrive = (v(xdut.xdbl.bp) - v(xdut.xdbl.bn)) / 2
 let vampin = (v(xdut.xfront.ampinp) - v(xdut.xfront.ampinn)) / 2
 let vcol = (v(xdut.xfront.colp) - v(xdut.xfront.coln)) / 2
 let pdc = -v(vcc) * i(vcc) - v(vlogic) * i(vlog)
-wrdata chain.txt v(rfout) vosc v(en) vcm pdc vdrive vampin vcol
-* npn stress in steady operation, the last {WINDOW * 1e9:g} ns, and apart over the start-up
-let steady = time ge {CHAIN_STOP - WINDOW:.4g}
-let startup = (time ge {EN_EDGE - 10e-12:.4g}) * (time lt {CHAIN_STOP - WINDOW:.4g})
-{chr(10).join(devices.peak_lines(npn, mos, npn_window="steady"))}
-{chr(10).join(devices.peak_lines(npn, None, tag="startpeak", npn_window="startup"))}
+wrdata chain.txt v(rfout) vosc v(en) vcm pdc vdrive vampin vcol {lines}
+* device stress over the whole run, EN low and the enable edge included
+{chr(10).join(devices.peak_lines(npn, mos))}
 .endc
 .end
 """
-    output = simulate(folder, "chain", text)
-    return output
+    return simulate(folder, "chain", text)
+
+
+def classify(peaks, npn):
+    """Split the npn peaks by base net: exempt (low-impedance base) and held to 1.6 V."""
+    exempt, held = {}, {}
+    for path, value in peaks.items():
+        base = npn[path][1]
+        (exempt if base in LOW_IMPEDANCE_BASES else held)[path] = value
+    return exempt, held
+
+
+def line_settling(time, records, period, edge):
+    """Latest time after the edge at which a period-averaged bias line leaves 2 % of its end value."""
+    worst, times = 0.0, {}
+    for name, record in records.items():
+        grid, average = spectrum.period_average(time, record, period, 0.1e-12)
+        final = float(average[grid >= CHAIN_STOP - period].mean())
+        settle = max(spectrum.last_outside(grid, average, final, LINE_TOLERANCE) - edge, 0.0)
+        times[name] = (settle, final)
+        worst = max(worst, settle)
+    return worst, times
 
 
 def main():
     env = environment()
     folder = Path(env["dir"])
-    includes = include_lines([env["header"], env["netlist"], ROOT / "circuits/passives.spice",
-                              ROOT / "circuits/autodbl.spice"])
+    includes = chain_includes(env)
 
     front_circuit = SOURCES + trim_levels(0) + FRONT + "ven en_src 0 {vlogic}\n"
     front_npn, front_mos = listing(folder, includes, front_circuit)
@@ -210,35 +218,40 @@ def main():
     sigma = coil_noise(folder, includes, frequencies[code] / 2 * 1e9) * math.sqrt(1 / (2 * NOISE_STEP))
     output = chain_run(folder, includes, code, npn, mos, sigma)
 
-    time, (rfout, vosc, enable, vcm, pdc, vdrive, vampin, vcol) = spectrum.read_waveform(
-        folder / "chain.txt", ["v(rfout)", "vosc", "v(en)", "vcm", "pdc", "vdrive", "vampin", "vcol"])
+    names = ["v(rfout)", "vosc", "v(en)", "vcm", "pdc", "vdrive", "vampin", "vcol"]
+    line_names = [f"v({net})" for net in BIAS_LINES.values()]
+    time, records = spectrum.read_waveform(folder / "chain.txt", names + line_names)
+    rfout, vosc, enable, vcm, pdc, vdrive, vampin, vcol = records[:len(names)]
+    lines = dict(zip(BIAS_LINES, records[len(names):]))
+
     last = spectrum.spectrum(time, rfout, vosc, CHAIN_STOP, periods=int(WINDOW * frequencies[code] / 2 * 1e9))
     f_osc = last["f_osc_hz"]
     periods = int(WINDOW * f_osc)
     start = CHAIN_STOP - periods / f_osc
     earlier = spectrum.spectrum(time, rfout, vosc, CHAIN_STOP - WINDOW, periods=periods)
+    middle = spectrum.spectrum(time, rfout, vosc, DRIFT_FROM + WINDOW, periods=periods)
     grid, power = spectrum.uniform(time, pdc, start, CHAIN_STOP, 0.05e-12)
     p_dc = float(power.mean())
+    settle_db = abs(last["p_out_dbm"] - earlier["p_out_dbm"])
 
     edge = spectrum.edge_time(time, enable, 0.5 * float(enable[-1]))
     final = abs(spectrum.harmonic(time, rfout, 2 * f_osc, start, 2 * periods))
     centres, amplitudes = spectrum.envelope(time, rfout, f_osc, 2, edge, CHAIN_STOP)
-    t_on = spectrum.settling_time(centres, amplitudes, final) - edge
     cm2f = abs(spectrum.harmonic(time, vcm, 2 * f_osc, start, 2 * periods))
     swings = {name: abs(spectrum.harmonic(time, record, f_osc, start, periods))
               for name, record in (("osc_col_v", vcol), ("amp_in_v", vampin), ("drive_v", vdrive))}
+    bias_settle, line_times = line_settling(time, lines, 1 / f_osc, edge)
+    hold_centres, hold = spectrum.envelope(time, vosc, f_osc, 1, HOLD_FROM, CHAIN_STOP)
+    osc_hold_db = float(np.max(np.abs(20 * np.log10(hold / hold[-1]))))
 
     # the trim runs leave the amplifier unloaded, so only their MOS peaks count
     peaks = devices.read_peaks(output)
-    startup = devices.read_peaks(output, tag="startpeak")["vce"]
     for path, value in trim_peaks["mos"].items():
         peaks["mos"][path] = max(value, peaks["mos"].get(path, value))
-    exempt = {path: value for path, value in peaks["vce"].items() if path.startswith(LOW_IMPEDANCE)}
-    held = {path: value for path, value in peaks["vce"].items() if path not in exempt}
+    exempt, held = classify(peaks["vce"], npn)
     vce_peak, vce_device = spectrum.peak(held)
-    lowz_peak, lowz_device = spectrum.peak(exempt) if exempt else (0.0, "none")
+    lowz_peak, lowz_device = spectrum.peak(exempt)
     mos_peak, mos_device = spectrum.peak(peaks["mos"])
-    start_peak, start_device = spectrum.peak(startup)
     p_out_watts = 1e-3 * 10 ** (last["p_out_dbm"] / 10)
 
     for trim, value in sorted(frequencies.items()):
@@ -248,22 +261,34 @@ def main():
     print(f"p_out_dbm = {last['p_out_dbm']:.3f}")
     print(f"spur30_dbc = {last['spur30_dbc']:.2f}")
     print(f"spur90_dbc = {last['spur90_dbc']:.2f}")
-    print(f"t_on_ns = {t_on * 1e9:.3f}")
+    print(f"settle_db = {settle_db:.3f}")
+    print(f"drift_db = {abs(last['p_out_dbm'] - middle['p_out_dbm']):.3f}")
+    if settle_db <= SETTLE_DB:
+        t_on = spectrum.turn_on_time(centres, amplitudes, final) - edge
+        print(f"t_on_ns = {t_on * 1e9:.3f}")
+    else:
+        print(f"t_on not read: the output still moves {settle_db:.3f} dB over the last {2 * WINDOW * 1e9:g} ns")
     print(f"p_dc_mw = {p_dc * 1e3:.2f}")
     print(f"efficiency_pct = {100 * p_out_watts / p_dc:.3f}")
-    print(f"settle_db = {abs(last['p_out_dbm'] - earlier['p_out_dbm']):.3f}")
     print(f"cm2f_mv = {cm2f * 1e3:.2f}")
+    print(f"osc_hold_db = {osc_hold_db:.3f}")
+    print(f"t_bias_settle_ns = {bias_settle * 1e9:.3f}")
+    for name, (settle, value) in line_times.items():
+        print(f"{name}_v = {value:.4f}")
+        print(f"{name}_settle_ns = {settle * 1e9:.3f}")
     for name, value in swings.items():
         print(f"{name} = {value:.4f}")
     print(f"vce_peak_v = {vce_peak:.3f}")
     print(f"vce_peak_lowz_v = {lowz_peak:.3f}")
     print(f"mos_peak_v = {mos_peak:.3f}")
-    print(f"vce_startup_v = {start_peak:.3f}")
     print(f"noise_sigma_ua = {sigma * 1e6:.3f}")
-    print(f"vce_peak device {vce_device}; covers {len(held)} devices: {' '.join(sorted(held))}")
-    print(f"vce_peak_lowz device {lowz_device}; covers {len(exempt)} devices: {' '.join(sorted(exempt))}")
+    print(f"vce_peak device {vce_device}; covers {len(held)} devices, over the whole run: {' '.join(sorted(held))}")
+    print(f"vce_peak_lowz device {lowz_device}; covers {len(exempt)} devices, over the whole run:")
+    for path in sorted(exempt):
+        base = npn[path][1]
+        resistance, group = LOW_IMPEDANCE_BASES[base]
+        print(f"  {path} base {base} R_B {resistance} ohm ({group}) peak {exempt[path]:.3f} V")
     print(f"mos_peak device {mos_device}; covers {len(peaks['mos'])} devices")
-    print(f"vce_startup device {start_device}, from the enable edge to {(CHAIN_STOP - WINDOW) * 1e9:g} ns")
 
 
 if __name__ == "__main__":

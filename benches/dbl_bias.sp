@@ -1,4 +1,5 @@
 Doubler quiescent current against collector voltage
+.include benches/iref_source.spice
 
 * undriven inputs, 50 ohm a side to VCC as the drive bench
 vcc vcc 0 {vdd}
@@ -7,22 +8,22 @@ rinn vcc inn 50
 
 * collector held by a source, first at 1 V
 vcol col 0 dc 1
-xdbl 0 vdbl inp inn col rfout dbl
+xdbl vcc 0 vdbl inp inn col rfout vfeed dbl
 * vdbl from the bias block, which is fed as in the chain
+vccref vccref 0 {vdd}
 vlog vlogic 0 {vlogic}
-iref 0 iref dc 100u
-riref iref 0 1meg
-ciref iref 0 1p
+xiref vccref iref 0 iref_source
 ven en_src 0 {vlogic}
 ren en_src en 1k
-xbias vcc vlogic 0 iref en vtail vbb vamp vcas vdbl bias
+xbias vcc vlogic 0 iref en vtail vbb vamp vcas vdbl ven bias
 
 rload rfout 0 50
 
 .control
 op
 let iq1 = -i(vcol)*1e6
-let vdriven = v(vcc) + 0.36
+* the collectors swing about 0.4 V around vfeed, which sits near VCC at idle
+let vdriven = v(vcc) + 0.4
 set iq1 = $&iq1
 set vdriven = $&vdriven
 

@@ -1,19 +1,19 @@
 Oscillator and buffer over the trim codes
 
 .include circuits/passives.spice
+.include benches/iref_source.spice
 .param code0=0 code1=0 biason=1
 
-* supplies
+* supplies; IREF from its own supply, as in the chain
 vvcc vcc 0 {vdd}
+vvccref vccref 0 {vdd}
 vvlogic vlogic 0 {vlogic}
 
 * bias block, fed as in the chain; biason = 0 pulls EN low and turns every tail off
-iref 0 iref dc 100u
-riref iref 0 1meg
-ciref iref 0 1p
+xiref vccref iref 0 iref_source
 ven en_src 0 {vlogic*biason}
 ren en_src en 1k
-xbias vcc vlogic 0 iref en vtail vbb vamp vcas vdbl bias
+xbias vcc vlogic 0 iref en vtail vbb vamp vcas vdbl ven bias
 
 * trim pins at VLOGIC levels through 1 kohm
 vtrim1 trim1_drive 0 {vlogic*code1}
@@ -24,8 +24,8 @@ rtrim0 trim0_drive trim0 1k
 * base coils, with sense sources at the vbb end for the tank current
 vsense_p vbb coil_p 0
 vsense_n vbb coil_n 0
-xcoil_p coil_p basep 0 coil l=156p q=15 f0=30g
-xcoil_n coil_n basen 0 coil l=156p q=15 f0=30g
+xcoil_p coil_p basep 0 coil l=138p q=15 f0=30g
+xcoil_n coil_n basen 0 coil l=138p q=15 f0=30g
 
 * start-up kick into one base, and AC probes (differential and common mode)
 ikick 0 basep pulse(0 50u 10p 5p 5p 20p 1)
@@ -33,26 +33,25 @@ iprobe basen basep dc 0 ac 1
 iprobe_cm_p 0 basep dc 0 ac 0
 iprobe_cm_n 0 basen dc 0 ac 0
 
-xosc vcc vlogic 0 vtail vbb trim1 trim0 basep basen colp coln osc
+* the trim logic runs from the EN-switched rail, as in the chain
+xosc vcc ven 0 vtail vbb trim1 trim0 basep basen colp coln osc
 xlinecp colp bufinp 0 line len=30u
 xlinecn coln bufinn 0 line len=30u
 xbuf vcc 0 vtail bufinp bufinn bufoutp bufoutn buf
 xlineap bufoutp outp 0 line len=40u
 xlinean bufoutn outn 0 line len=40u
 
-* amplifier with its load coils and trap
-* The doubler input is a stand-in a side: its 0.94 pF coupling capacitor, then
-* 91 ohm to vdbl and 80 fF for the bases of 8 cells.
+* amplifier with its load coils and trap, and the doubler with its match
 xamp vcc 0 vtail vamp vcas outp outn ampoutp ampoutn amptrap amp
-xlap vcc ampoutp 0 coil l=130p q=15 f0=30g
-xlan vcc ampoutn 0 coil l=130p q=15 f0=30g
-xltrap amptrap 0 0 coil l=19p q=15 f0=60g
-cdbl_couple_p ampoutp dblbase_p 0.94p
-cdbl_couple_n ampoutn dblbase_n 0.94p
-rdbl_feed_p dblbase_p vdbl 91
-rdbl_feed_n dblbase_n vdbl 91
-cdbl_base_p dblbase_p 0 80f
-cdbl_base_n dblbase_n 0 80f
+xlap vcc ampoutp 0 coil l=60p q=15 f0=30g
+xlan vcc ampoutn 0 coil l=60p q=15 f0=30g
+xltrap amptrap 0 0 line len=14u
+xlinedp ampoutp dblinp 0 line len=50u
+xlinedn ampoutn dblinn 0 line len=50u
+xdbl vcc 0 vdbl dblinp dblinn col dblout vfeed dbl
+xlfeed vfeed col 0 coil l=65p q=15 f0=60g
+xlineout dblout rfout 0 line len=50u
+rload rfout 0 50
 
 .control
 save basep basen colp coln outp outn vsense_p#branch xosc.emitp xosc.emitn xbuf.emitp xbuf.emitn xosc.trimin0 xosc.trimin1 xosc.logic xosc.gateb0 xosc.drive0 xosc.gate0 xosc.sw0_p xosc.sw0_n xosc.gateb1 xosc.drive1 xosc.gate1 xosc.sw1_p xosc.sw1_n xosc.etp1 xosc.etp2 xosc.etp3 xosc.etp4 xosc.etp5 xosc.etp6 xosc.etn1 xosc.etn2 xosc.etn3 xosc.etn4 xosc.etn5 xosc.etn6 xbuf.ctp1 xbuf.etp1 xbuf.ctp2 xbuf.etp2 xbuf.ctp3 xbuf.etp3 xbuf.ctp4 xbuf.etp4 xbuf.ctn1 xbuf.etn1 xbuf.ctn2 xbuf.etn2 xbuf.ctn3 xbuf.etn3 xbuf.ctn4 xbuf.etn4

@@ -139,12 +139,28 @@ def envelope(time, value, frequency, order, start, stop):
     return np.array(centres), np.array(amplitudes)
 
 
-def settling_time(centres, amplitudes, final, fraction=0.9):
-    """First time the envelope reaches fraction x final."""
-    reached = np.nonzero(amplitudes >= fraction * final)[0]
-    if len(reached) == 0:
-        raise WaveformError(f"the envelope never reaches {fraction:.0%} of {final:.4g}")
-    return centres[reached[0]]
+def turn_on_time(centres, amplitudes, final, fraction=0.9):
+    """Time after which the envelope stays at or above fraction x final to the end."""
+    below = np.nonzero(amplitudes < fraction * final)[0]
+    if len(below) == 0:
+        return centres[0]
+    index = below[-1]
+    if index + 1 >= len(centres):
+        raise WaveformError(f"the envelope ends under {fraction:.0%} of {final:.4g}")
+    return centres[index + 1]
+
+
+def period_average(time, value, period, step):
+    """The record averaged over a sliding window of one period, on a uniform grid."""
+    grid, sample = uniform(time, value, time[0], time[-1], step)
+    width = int(round(period / step))
+    if width < 1 or width > len(sample):
+        raise WaveformError(f"a {period:.4g} s window does not fit the record")
+    kernel = np.ones(width) / width
+    # centred window; the ends keep a shorter one
+    average = np.convolve(sample, kernel, mode="same")
+    weight = np.convolve(np.ones_like(sample), kernel, mode="same")
+    return grid, average / weight
 
 
 def last_outside(time, value, final, tolerance):

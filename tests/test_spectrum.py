@@ -69,7 +69,7 @@ def test_strong_spur_reads_positive():
     assert result["p1_dbm"] == pytest.approx(0.0, abs=0.1)
 
 
-def test_envelope_settling_from_the_rising_edge():
+def test_turn_on_from_the_rising_edge():
     f_osc, start, tau = 30.5e9, 0.7e-9, 0.5e-9
     time = ragged_time(4e-9, 0.25e-12)
     grow = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
@@ -83,10 +83,47 @@ def test_envelope_settling_from_the_rising_edge():
     assert edge == pytest.approx(0.2e-9, abs=1e-12)
     centres, amplitudes = spectrum.envelope(time, output, f_osc, 2, 0.0, 3.4e-9)
     final = ZERO_DBM * (1 - math.exp(-(3.4e-9 - start) / tau))
-    settle = spectrum.settling_time(centres, amplitudes, final) - edge
+    turn_on = spectrum.turn_on_time(centres, amplitudes, final) - edge
     # 90 % of that final value, one 30.5 GHz period of resolution
     expected = start + tau * math.log(1 / (1 - 0.9 * (1 - math.exp(-(3.4e-9 - start) / tau)))) - 0.2e-9
-    assert settle == pytest.approx(expected, abs=1 / f_osc)
+    assert turn_on == pytest.approx(expected, abs=1 / f_osc)
+
+
+def overshoot_envelope():
+    # up to 1.3 at 1 ns, down to 0.8 at 2.5 ns, settled at 1.0 from 4 ns
+    time = np.arange(0, 6e-9, 1 / 30.5e9)
+    amplitude = np.interp(time, [0, 0.5e-9, 1e-9, 2.5e-9, 4e-9, 6e-9], [0, 0.5, 1.3, 0.8, 1.0, 1.0])
+    return time, amplitude
+
+
+def test_turn_on_waits_for_a_late_dip():
+    centres, amplitudes = overshoot_envelope()
+    turn_on = spectrum.turn_on_time(centres, amplitudes, 1.0)
+    # the dip stays under 0.9 until 2.5 ns + (0.9 - 0.8) / 0.2 x 1.5 ns = 3.25 ns
+    assert turn_on == pytest.approx(3.25e-9, abs=1 / 30.5e9)
+    # a first-crossing reading would give about 0.45 ns
+    assert turn_on > 3e-9
+
+
+def test_turn_on_of_an_envelope_still_rising_fails():
+    time = np.arange(0, 6e-9, 1 / 30.5e9)
+    rising = 1 - np.exp(-time / 4e-9)
+    # read against a final value the record never reaches
+    with pytest.raises(WaveformError, match="ends under"):
+        spectrum.turn_on_time(time, rising, 1.2)
+    # against its own last value: 90 % of 1 - exp(-5.97 / 4) is reached at 4.79 ns
+    expected = -4e-9 * math.log(1 - 0.9 * (1 - math.exp(-time[-1] / 4e-9)))
+    assert spectrum.turn_on_time(time, rising, rising[-1]) == pytest.approx(expected, abs=1 / 30.5e9)
+
+
+def test_period_average_removes_the_ripple():
+    time = ragged_time(2e-9, 0.25e-12)
+    line = 0.6 + 0.05 * np.sin(2 * math.pi * 61e9 * time)
+    grid, average = spectrum.period_average(time, line, 1 / 61e9, 0.05e-12)
+    inner = (grid > 0.1e-9) & (grid < 1.9e-9)
+    assert np.max(np.abs(average[inner] - 0.6)) < 1e-3
+    with pytest.raises(WaveformError, match="does not fit"):
+        spectrum.period_average(time, line, 3e-9, 0.05e-12)
 
 
 def test_nearest_code_in_either_order():

@@ -1,0 +1,32 @@
+#!/usr/bin/env python3
+"""Phase margin of the line driver from the peaking of its closed-loop response.
+
+The helpers follow the pin onto vref and, through the pass, onto the tail line.
+A follower closes its own loop, so the pin-to-line transfer is its closed-loop
+response, and its peaking over the DC value gives the damping of the loop.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.stability import TransferError, phase_margin, read_transfer  # noqa: E402
+
+
+def main():
+    try:
+        frequency, transfer = read_transfer(Path(os.environ["SIGNOFF_DIR"]) / "transfer.txt")
+    except (KeyError, TransferError) as error:
+        sys.exit(f"ref_pm_post: {error}")
+    peaking = float(transfer.max() / transfer[0])
+    print(f"line_dc_gain = {transfer[0]:.4f}")
+    print(f"line_peaking_db = {20 * math.log10(peaking):.3f}")
+    print(f"line_peak_ghz = {frequency[transfer.argmax()] / 1e9:.3f}")
+    print(f"ref_pm_deg = {phase_margin(peaking):.1f}")
+
+
+if __name__ == "__main__":
+    main()
