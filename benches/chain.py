@@ -117,8 +117,10 @@ def trim_search(folder, includes, npn, mos):
 * one differential kick starts the symmetric oscillator
 ikick xdut.xfront.basep xdut.xfront.basen pulse(0 200u 10p 5p 5p 10p 1)
 """
-    frequencies, peaks = {}, {"vce": {}, "mos": {}}
+    frequencies, peaks, headroom = {}, {"vce": {}, "mos": {}}, {}
     reference = ("xdut.xfront.basep", "xdut.xfront.basen")
+    tails = [path for path, (_, base, _) in npn.items()
+             if base == "xdut.xfront.vtail" and path.startswith(("xdut.xfront.xosc.", "xdut.xfront.xbuf."))]
     for code in CODES:
         circuit = SOURCES + trim_levels(code) + front
         saves = " ".join(f"v({net})" for net in devices.nets(npn, mos)) + f" v({reference[0]}) v({reference[1]})"
@@ -133,16 +135,23 @@ set wr_vecnames
 let vosc = v({reference[0]}) - v({reference[1]})
 wrdata trim{code}.txt vosc
 {chr(10).join(devices.peak_lines(npn, mos))}
+* tail headroom while oscillating
+let late = time ge {TRIM_STOP - 0.6e-9:.4g}
+{chr(10).join(devices.least_vce_lines(npn, tails, "late"))}
 .endc
 .end
 """
         output = simulate(folder, f"trim{code}", text)
+        for path, value in devices.read_least(output).items():
+            headroom[path] = min(value, headroom.get(path, value))
         time, (vosc,) = spectrum.read_waveform(folder / f"trim{code}.txt", ["vosc"])
         frequencies[code] = 2 * spectrum.fundamental(time, vosc, TRIM_STOP - 0.6e-9, TRIM_STOP) / 1e9
         for kind, values in devices.read_peaks(output).items():
             for path, value in values.items():
                 peaks[kind][path] = max(value, peaks[kind].get(path, value))
-    return frequencies, peaks
+    if not headroom:
+        raise BenchError("the trim runs name no oscillator or buffer tail")
+    return frequencies, peaks, headroom
 
 
 def chain_run(folder, includes, code, npn, mos, noise_sigma):
@@ -210,7 +219,7 @@ def main():
 
     front_circuit = SOURCES + trim_levels(0) + FRONT + "ven en_src 0 {vlogic}\n"
     front_npn, front_mos = listing(folder, includes, front_circuit)
-    frequencies, trim_peaks = trim_search(folder, includes, front_npn, front_mos)
+    frequencies, trim_peaks, tail_headroom = trim_search(folder, includes, front_npn, front_mos)
     code = spectrum.nearest_code(frequencies, TARGET_GHZ)
 
     chain_circuit = SOURCES + trim_levels(code) + "xdut vcc vlogic 0 iref en trim1 trim0 rfout autodbl\nven en_src 0 0\nrload rfout 0 50\n"
@@ -281,6 +290,8 @@ def main():
     print(f"vce_peak_v = {vce_peak:.3f}")
     print(f"vce_peak_lowz_v = {lowz_peak:.3f}")
     print(f"mos_peak_v = {mos_peak:.3f}")
+    least, least_device = min((value, path) for path, value in tail_headroom.items())
+    print(f"osc_tail_vce_v = {least:.3f}")
     print(f"noise_sigma_ua = {sigma * 1e6:.3f}")
     print(f"vce_peak device {vce_device}; covers {len(held)} devices, over the whole run: {' '.join(sorted(held))}")
     print(f"vce_peak_lowz device {lowz_device}; covers {len(exempt)} devices, over the whole run:")
@@ -289,6 +300,7 @@ def main():
         resistance, group = LOW_IMPEDANCE_BASES[base]
         print(f"  {path} base {base} R_B {resistance} ohm ({group}) peak {exempt[path]:.3f} V")
     print(f"mos_peak device {mos_device}; covers {len(peaks['mos'])} devices")
+    print(f"osc_tail_vce device {least_device}, over {len(tail_headroom)} oscillator and buffer tails and every code")
 
 
 if __name__ == "__main__":

@@ -3,9 +3,10 @@
 .subckt bias vcc vlogic vss iref en vtail vbb vamp vcas vdbl ven
 
 * enable input
-* 3 kohm and 100 kohm: a floating EN reads low, and the gates see 97 % of the pin
+* 3 kohm and 30 kohm: a floating EN reads low, and the gates see 91 % of the pin,
+* which leaves room for pgate to ring under VSS at the enable edge at VLOGIC 1.32 V
 xrenin en enin vss rppd w=0.5u l=5.8u
-xrenpd enin vss vss rppd w=0.5u l=190u
+xrenpd enin vss vss rppd w=0.5u l=57u
 
 * switched logic rail
 * ven is VLOGIC while EN is high and 0 V otherwise, so the trim logic draws
@@ -13,7 +14,9 @@ xrenpd enin vss vss rppd w=0.5u l=190u
 * pulled down to 9 % of it, which keeps its |VGS| near 1.2 V at VLOGIC 1.32 V.
 xrhup vlogic hgate vss rppd w=0.5u l=57u
 xrhdn hgate hgs vss rppd w=0.5u l=5.5u
-xmhg hgs enin vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* two in series: ven's rise couples hgate over VLOGIC for a moment at the edge
+xmhg1 hgs enin hgm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmhg2 hgm enin vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmhead ven hgate vlogic vlogic sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xcven ven vss cap_cmim w=12u l=12u
 
@@ -31,27 +34,31 @@ xrrefs refr vss vss rsil w=0.5u l=65u
 * line driver
 * Ten helper cells at about 0.21 mA each. Fewer cells would couple less of vref's
 * step at the enable edge into the pin, more would need a larger base current.
-xqh1 vcc iref vref vss npn13G2 Nx=1
-xqh2 vcc iref vref vss npn13G2 Nx=1
-xqh3 vcc iref vref vss npn13G2 Nx=1
-xqh4 vcc iref vref vss npn13G2 Nx=1
-xqh5 vcc iref vref vss npn13G2 Nx=1
-xqh6 vcc iref vref vss npn13G2 Nx=1
-xqh7 vcc iref vref vss npn13G2 Nx=1
-xqh8 vcc iref vref vss npn13G2 Nx=1
-xqh9 vcc iref vref vss npn13G2 Nx=1
-xqh10 vcc iref vref vss npn13G2 Nx=1
-* Collectors on VCC: a dropping resistor would step with the helpers' current at
-* the enable edge and couple that step into the pin through their Cbc.
+xqh1 hcol iref vref vss npn13G2 Nx=1
+xqh2 hcol iref vref vss npn13G2 Nx=1
+xqh3 hcol iref vref vss npn13G2 Nx=1
+xqh4 hcol iref vref vss npn13G2 Nx=1
+xqh5 hcol iref vref vss npn13G2 Nx=1
+xqh6 hcol iref vref vss npn13G2 Nx=1
+xqh7 hcol iref vref vss npn13G2 Nx=1
+xqh8 hcol iref vref vss npn13G2 Nx=1
+xqh9 hcol iref vref vss npn13G2 Nx=1
+xqh10 hcol iref vref vss npn13G2 Nx=1
+* 50 ohm under VCC keeps the helpers' VCE near 1.5 V at ff_cold. A larger drop
+* would step with their current at the enable edge and couple into the pin
+* through their Cbc.
+xrhcol vcc hcol vss rppd w=4u l=0.52u
 
 * pass gate bias
-* With EN low the pass gates sit at 90 % of vref, so both passes are off
+* With EN low a PMOS ties the pass gates to vref, so both passes are off
 * without a logic level, and the 5 uA through the string is all that the
 * helpers carry. With EN high the gates go to VSS and the vdbl divider is the
-* helpers' load.
+* helpers' load. The PMOS also lifts the gates quickly when EN falls: the
+* string alone took 6 ns, and the passes fought the pull-downs meanwhile.
 xrpgate vref pgate vss rppd w=0.5u l=38u
 xrpgdn pgate vss vss rppd w=0.5u l=345u
-xmpgate pgate enin vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmpgate pgate enin vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmpgup pgate enin vref vref sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * tail line
 * The pass carries only the tails' base current, so its drop stays near 3 mV.

@@ -48,9 +48,9 @@ xretn3 etn3 vss vss rppd w=2u l=0.5u
 xretn4 etn4 vss vss rppd w=2u l=0.5u
 
 * output coupling
-* 0.6 pF, about 9 ohm at 30 GHz, against the 0.1 pF or so of the amplifier
-* input. A smaller capacitor costs a dB of swing in the divider.
-xcout_p emitp outp cap_cmim w=20u l=20u
-xcout_n emitn outn cap_cmim w=20u l=20u
+* 1.0 pF, about 5 ohm at 30 GHz, against the 0.3 pF of the amplifier
+* input and its wiring. The divider costs 1.5 dB less than with 0.6 pF.
+xcout_p emitp outp cap_cmim w=26u l=26u
+xcout_n emitn outn cap_cmim w=26u l=26u
 
 .ends buf

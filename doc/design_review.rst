@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it. They
-worked cases by hand on the kit's npn13G2 parameters and simulated nothing. A second
-reading of the plan and the specification added S1 and S2. Each finding below names the
-run that covers it and what that run shows so far, all on the schematic. Runs are the
-benches of ``signoff/autodbl.toml``; a figure is from ``signoff sim`` at the corner named.
+worked cases by hand on the kit's npn13G2 parameters and simulated nothing. A second reading
+of the plan added S1 and S2, and a review of the first chain as built added F1 to F5 and the
+smaller items at the end. Each finding below names the run that covers it and what that run
+shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks, from the
+``signoff run`` named in the README, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -15,85 +16,175 @@ benches of ``signoff/autodbl.toml``; a figure is from ``signoff sim`` at the cor
      - Failing case
      - Severity
      - Fix
-     - Test or run, and its result so far
+     - Test or run, and its result
    * - R1
      - Doubler biased at 0.8 V and driven at 0.35 V draws 28 to 34 mA, 6 to 7.5 mA peak a
        cell, beyond the model's 3 mA.
      - blocks p_dc
      - Near class B on vdbl, 50 ohm at the node, budget by base voltage, base feed
        at most 100 ohm a side.
-     - ``dbl_drive`` sweeps the drive on the real bias. Row ``dbl_peak_cell``
-       (at most 3 mA at 0.35 V): met at every corner, 1.54 mA at tt and 2.84 mA at ff_cold, where vdbl is 0.67 V. The chain's DC power at tt is 100.5 mW.
+     - ``dbl_drive`` sweeps the drive on the real bias, row ``dbl_peak_cell`` (at most 3 mA at
+       0.35 V). The chain's DC power at tt is row ``p_dc``.
    * - R2
      - Base feed of 1 kohm a side lets avalanche current regenerate the doubler bias
        (loop gain 1.14 at ss_hot).
      - blocks p_out
-     - Feed under 100 ohm from a follower; exemption rule R_B gm (M-1) <= 0.3 at 85 C.
-     - ``dbl_bias`` holds the collector at 1 V and at its driven peak. Row
-       ``dbl_bias_shift`` (at most 20 %): met at every corner, at most 11.6 % (ss_hot). By hand, R_B gm (M-1) is about 0.007 for the doubler (97 ohm, 85 C), 0.007 to 0.06 for the CB pair, and about 0.01 for the Colpitts pair (coil and vbb diode, about 15 ohm).
+     - Feed of 91 ohm a side from the vdbl divider (110 ohm); exemption rule
+       R_B gm (M-1) <= 0.3 at 85 C.
+     - ``dbl_bias`` holds the collector at 1 V and at its driven peak, row ``dbl_bias_shift``
+       (at most 20 %). The loop gains of every exempt group are in the table under F2.
    * - R3
      - Buffer DC-coupled into the amplifier saturates the amplifier tail at ss_cold.
      - blocks p_out
-     - Buffer AC-coupled, amplifier bases on their own line.
-     - ``op`` prints every tail's VCE, row ``tail_vce`` (at least 0.3 V); ``osc``
-       prints the least tail VCE while oscillating, row ``osc_tail_vce``: met, least 0.43 V at ss_cold (op) and 0.35 V at ss_cold while oscillating (osc).
+     - Buffer AC-coupled; the amplifier's bases sit one VBE under VCC (vamp), so its tail has
+       VCC - 2 VBE - 0.1 V.
+     - ``op`` prints every tail's VCE, row ``tail_vce`` (at least 0.3 V); the chain's trim runs
+       give the least VCE of the oscillator and buffer tails while oscillating, row
+       ``osc_tail_vce``.
    * - R4
      - A small tank and a 2 x 4 core give -91 to -95 dBc/Hz.
      - blocks pn_10m
-     - Tank near 35 ohm a side, 2 x 6 core at 12 mA, budget from swing, reactance
-       and Q.
-     - ``osc`` prints tank_q, tank_power_dbm and base_swing_v; ``model/budget.py``
-       gives -100.4 dBc/Hz. The model bench (pn_10m) is not built: at ss_hot, code 0: Q 13.6, tank power -4.8 dBm, base swing 0.35 V a side. The pn_10m row is pending.
+     - Tank near 35 ohm a side, 2 x 6 core at 12 mA, budget from swing, reactance and Q.
+     - ``model/budget.py`` gives -100.4 dBc/Hz. The model bench that judges ``pn_10m`` is not
+       built yet (pending).
    * - R5
      - A cell's 4.9 ns thermal time constant makes short windows read low.
      - costs margin, CI time
      - Code from short front-end runs, every figure from one 20 ns chain run.
-     - ``chain`` prints settle_db, row ``settle`` (at most 0.1 dB): 0.05 dB at tt; 0.22, 1.05 and 0.35 dB at ss_cold, ss_hot and ff_cold, pending with the vdbl tracking. The chain bench takes about 10 CPU-minutes, over the 5 minutes aimed at.
+     - ``chain`` prints settle_db (row ``settle``, at most 0.1 dB) and drift_db (row ``drift``,
+       10-12 ns against 18-20 ns, at most 0.5 dB).
    * - R6
      - Beta helper with its collector on VCC sees 1.8 V at ff_cold with a 2 kohm base.
      - blocks vce_peak
-     - Helper collector on a dropped node.
-     - ``chain`` prints vce_peak_v over every npn outside the low-impedance list, bias
-       included, and names both lists: met at every corner in steady operation, at most 1.50 V (the reference npn at ff_cold). During start-up the bench prints vce_startup_v apart, which the row does not cover: the doubler reaches 3.3 to 3.7 V, and the bias devices sit at up to VCC as EN rises while they carry no current yet. This is open.
+     - The helpers follow the pin onto vref; 50 ohm under VCC keeps their VCE near 1.5 V.
+     - ``chain`` row ``vce_peak`` over the whole run, with the list of devices it covers.
    * - R7
      - Off trim switch at ff_cold sees 1.5 to 1.7 V from gate to drain.
      - costs margin
-     - Off-state source and drain near VLOGIC/2 through rppd.
-     - ``osc`` and the trim runs of ``chain`` print mos_peak_v at every code, rows
-       ``osc_mos_peak`` and ``mos_peak`` (at most 1.32 V): met, at most 1.29 V (ff_cold) in both.
+     - Off-state source and drain near the logic rail's half through rppd.
+     - The chain's trim runs at every code and its 20 ns run, row ``mos_peak``
+       (at most 1.32 V).
    * - R8
      - The saturated amplifier's tail puts 61 GHz common mode on the doubler bases.
      - costs margin
-     - Above 10 mV, a 61 GHz trap at the midpoint of a split capacitor across the
-       amplifier outputs.
-     - ``chain`` prints cm2f_mv: the trap is built: 8.0 mV at tt, 8.0 and 8.6 mV at ss_hot and ff_cold, 29.4 mV at ss_cold, where the carrier sits at 62.2 GHz and the trap is tuned for 60 GHz. No row holds it.
+     - A trap on the amplifier outputs, broadband since F5.
+     - ``chain`` prints cm2f_mv, row ``cm2f`` (at most 20 mV).
    * - R9
      - A 1 ns rectangular record reads a spur half a bin off 3.9 dB low.
      - blocks spur rows
      - The record is cut to whole periods of the measured fundamental.
-     - ``tests/test_spectrum.py`` reads an off-bin -17 dBc spur at 30.37 GHz within
-       0.2 dB: passes.
+     - ``tests/test_spectrum.py`` reads an off-bin -17 dBc spur at 30.37 GHz within 0.2 dB.
    * - R10
-     - EN low with IREF still flowing overdrives the pin or the helper.
+     - EN low with IREF still flowing either draws 100 uA through the IREF node, drives it to
+       its compliance across an sg13_lv device, or feeds the helper's base.
      - cosmetic
-     - EN pulls the helper base down; IREF keeps flowing into the pin.
-     - ``off`` prints the VCC current with IREF excluded, row ``off_current`` (at most
-       10 uA), and the pin voltage: met at every corner, 1.54 mA at tt and 2.84 mA at ff_cold, where vdbl is 0.67 V. The chain's DC power at tt is 100.5 mW.0
+     - IREF keeps flowing into its diode stack in both states; the disabled VCC current is
+       judged with IREF excluded.
+     - ``off`` prints the VCC current in three disabled states, rows ``off_current``,
+       ``off_current_nologic`` and ``off_current_float`` (at most 10 uA each).
    * - S1
-     - An IREF shunt switch from a two-VBE node to VSS sees about 1.8 V, and the
-       reference npn about 1.7 V of VCE.
+     - An IREF shunt switch from a two-VBE node to VSS sees about 1.8 V, and the reference npn
+       about 1.7 V of VCE.
      - costs margin
-     - The pin is never shunted. The helper base (up to 1.9 V) is pulled down by two
-       NMOS in series with the upper gate on VLOGIC, and 5 kohm drops 0.4 V ahead of
-       the reference collector.
-     - ``chain`` row ``mos_peak`` over every sg13_lv device; vce_peak_v covers the
-       reference: met, at most 1.29 V at ff_cold; the reference npn sees at most 1.50 V.
+     - The pin is never switched. EN acts only on low-voltage nodes: the pass gates (at most
+       vref, 1.2 V), the line pull-downs and the logic rail's header.
+     - ``chain`` row ``mos_peak`` over every sg13_lv device; ``off`` row ``off_mos_peak`` in
+       the three disabled states.
    * - S2
-     - With the pin shunted while disabled, IREF alone recharges the pin capacitance
-       after enable: 18 ns with 1 pF.
+     - With the pin shunted while disabled, IREF alone recharges the pin capacitance after
+       enable: 18 ns with 1 pF.
      - blocks t_on
-     - The pin is held at its operating voltage while disabled: IREF then flows through
-       the helper feed (21.5 kohm) into the pulled-down helper base. The largest pin
-       capacitance allowed is 1 pF.
-     - ``chain`` and ``bias_on`` feed IREF through 1 Mohm and 1 pF; ``off`` prints the
-       disabled pin voltage: t_on is 1.4 to 1.6 ns at tt, ss_cold and ss_hot. ff_cold misses at 14.5 ns for the doubler's overdrive, not the pin.
+     - The pin sits on the same diode stack in both states.
+     - ``chain`` prints the pin's settling with the other bias lines (row ``bias_settle``);
+       ``op`` prints its headroom in both states.
+   * - F1
+     - The pin sat at 2.21 to 2.36 V, 19 mV under VCC at ss_cold, so a PMOS mirror on VCC
+       could not feed it.
+     - blocks p_out with a real reference
+     - Pin on two diodes and 1.9 kohm (1.68 to 1.90 V).
+     - ``op`` row ``iref_headroom`` (at least 0.4 V, enabled and disabled, 90 and 110 uA);
+       every bench feeds IREF from ``benches/iref_source.spice``, a PMOS mirror on its own
+       supply with 1 pF on the pin.
+   * - F2
+     - vce_peak was judged over the last 2 ns only, and the doubler reached 3.3 to 3.7 V in
+       start-up.
+     - blocks vce_peak
+     - Stress judged over the whole run. The doubler's feed coil returns through 33 ohm, so
+       its collectors sit 0.3 V under VCC at full drive, and the bias no longer overshoots.
+     - ``chain`` rows ``vce_peak`` and ``vce_peak_lowz`` from time zero, EN low included; the
+       bench names each exempt device with its base net and R_B.
+   * - F3
+     - With VLOGIC at 0 V every pull-down was off, the chain drew 33 to 36 mA and a stacked
+       switch saw 1.8 V.
+     - blocks the disabled state
+     - Off is the state that needs no logic level: a PMOS ties the pass gates to vref unless
+       EN is high; the trim logic runs from a rail that VLOGIC feeds only while EN is high.
+     - ``off``: EN falling from high, VLOGIC at 0 V, and EN floating; rows for VCC current in
+       each, VLOGIC current with EN low, and MOS stress.
+   * - F4
+     - t_on was the first crossing of 90 % while the output still moved 1.05 dB.
+     - t_on unproven
+     - t_on is the time after which the envelope stays at or above 90 % of the settled
+       amplitude, read only where settle_db is at most 0.1 dB.
+     - ``tests/test_spectrum.py``: an envelope that overshoots and dips under 90 % at
+       2.5 ns (answer 3.25 ns), and one still rising (refused against a value it never
+       reaches, 4.79 ns against its own end). Row ``t_on`` at every corner.
+   * - F5
+     - The Q 15 trap had a 2 GHz band; a drawn route of 6 to 20 um moved it to 49-57 GHz.
+     - likely blocks p_out extracted
+     - 2 x 0.38 pF split capacitors and 0.9 ohm to a trap pin whose route (a line model in
+       the top level, about 7 pH) is the inductance, Q near 2.
+     - ``chain`` row ``cm2f``; ``make trap`` runs the chain at tt with the route 0.7 and 1.4
+       times as long.
+
+Smaller items of the same review: the R10 and S1 rows above carried wrong text (R1's figures
+and 5 kohm), now rewritten for the current design. The trim switches are two mirrored halves
+each, with equal junction area on both bases, and are drawn so. The oscillator's own bench is
+gone (it did not finish on the extracted blocks); its rows moved to the chain's trim runs,
+which load the amplifier with the real doubler as the chain does. The line driver's stability
+is row ``ref_pm`` (at least 45 degrees): the reference itself is now an open diode stack with no
+loop, and the line driver is an emitter follower whose pin-to-line response shows its damping.
+The start-up stress is no longer a figure apart: both stress rows cover the whole run, each
+for its own group of devices.
+
+Exempt devices
+--------------
+
+The chain bench exempts an npn from the 1.6 V rule when its base net has a low DC
+resistance R_B to a bypassed rail or a follower. The avalanche loop gain
+R_B x dI_C/dV_B x (M - 1) below uses M - 1 of a cell at 85 C from a swept VCE at fixed VBE
+(0.7e-4 at 1.3 V, 9e-4 at 1.6 V, 2.8e-3 at 1.8 V, 0.019 at 2.3 V, 0.063 at 2.8 V), the group's
+own current, and its highest VCE while it conducts. The rule allows 0.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group (base net)
+     - R_B
+     - Peak VCE, any corner
+     - Loop gain at 85 C
+   * - vbb and vamp diodes (vcc)
+     - 0
+     - 0.91 V
+     - 0
+   * - Oscillator core (basep, basen)
+     - 15 ohm
+     - 1.85 V
+     - 15 x 0.2 S x 3.5e-3 = 0.01
+   * - Tail cells (vtail)
+     - 50 ohm
+     - 2.07 V with EN low, under 1.4 V conducting
+     - 50 x 1.1 S x 1e-4 = 0.006
+   * - Buffer followers
+     - 63 ohm
+     - 1.20 V
+     - under 0.001
+   * - Amplifier cascode (vcas)
+     - 25 ohm
+     - 1.11 V
+     - under 0.001
+   * - Doubler (bp, bn)
+     - 200 ohm
+     - 2.94 V at the collector peak, when the cell is off
+     - 200 x 0.04 S x 0.018 = 0.14 (average current's slope against bias, at the average VCE
+       of 2.3 V)

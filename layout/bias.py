@@ -25,8 +25,19 @@ PCELLS = {"npn13G2": "npn13G2", "rppd": "rppd", "rsil": "rsil", "cap_cmim": "cmi
           "sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 GRID = 0.005
 
+# Bends given to long rppd resistors that the schematic draws straight. The
+# stripe length is set so that the model's length equals the schematic's l.
+# LVS counts each bend as 2 w + ps instead and allows 1 %. It reads xrhup
+# 0.8 % long, so it can take no more bends, and the 57 um xrenpd none at all.
+FOLDS = {"xrpgdn": 3, "xrhup": 1}
+
+# rppd model terms for a bent resistor: leff = (b + 1) l + b (2 weff / kappa + ps)
+KAPPA = 1.85
+WIDTH_GAIN = 0.006
+BEND_SPACE = 0.18
+
 # rotation codes of DTrans
-R0, R90 = 0, 1
+R0, R90, R180, R270 = 0, 1, 2, 3
 
 
 def snap(value):
@@ -130,11 +141,20 @@ class Block:
             params = {"w": values["w"], "l": values["l"]}
             if model == "rppd":
                 params["b"] = int(values.get("b", 0))
+                if params["b"] == 0 and name in FOLDS:
+                    params["b"] = FOLDS[name]
+                    params["l"] = f"{self.stripe(name, FOLDS[name]):.3f}u"
         cell = self.pcell(PCELLS[model], params)
-        self.check(name, model, values, cell)
+        self.check(name, model, params, cell)
         return cell
 
-    def check(self, name, model, values, cell):
+    def stripe(self, name, bends):
+        """Stripe length that gives a bent rppd the model length of the schematic's straight one."""
+        width, length = self.size(name), self.size(name, "l")
+        bend = 2 * (width + WIDTH_GAIN) / KAPPA + BEND_SPACE
+        return snap((length - bends * bend) / (bends + 1))
+
+    def check(self, name, model, params, cell):
         # Some bad sizes give a wrong device without any message, so each
         # PCell is measured against its schematic line.
         def extent(layer):
@@ -147,15 +167,20 @@ class Block:
             good = not extent("EmWind").is_empty()
         elif model in ("rppd", "rsil", "cap_cmim"):
             body = extent("PolyRes" if model != "cap_cmim" else "MIM").bbox().to_dtype(self.layout.dbu)
-            good = near(body.width(), self.size(name)) and near(body.height(), self.size(name, "l"))
+            width, length, bends = microns(params["w"]), microns(params["l"]), int(params.get("b", 0))
+            if bends:
+                good = near(body.width(), (bends + 1) * width + bends * BEND_SPACE)
+                good = good and length < body.height() < length + 2 * width
+            else:
+                good = near(body.width(), width) and near(body.height(), length)
             if model == "cap_cmim":
                 good = good and not extent("TopMetal1").is_empty()
         else:
             fingers = extent("GatPoly").count()
             finger = extent("Activ").bbox().to_dtype(self.layout.dbu).height()
-            good = fingers == int(values["ng"]) and near(finger * fingers, self.size(name))
+            good = fingers == int(params["ng"]) and near(finger * fingers, self.size(name))
         if not good:
-            raise LayoutError(f"{name}: the PCell does not carry {' '.join(f'{k}={v}' for k, v in values.items())}")
+            raise LayoutError(f"{name}: the PCell does not carry {' '.join(f'{k}={v}' for k, v in params.items())}")
 
     def size(self, name, key="w"):
         return microns(self.devices[name][1][key])
@@ -213,9 +238,9 @@ class Block:
 
 
 # Floorplan, in um, with the block's axis at x = 0. Row B holds the ten
-# helpers, five a side of xqrefb. Row A is mirrored so that its bases face row
-# B, with xqrefa and xqamps between the two vbb sinks and the VCC diodes
-# outside them.
+# helpers, five a side of xqrefb, under xrhcol on the axis. Row A is mirrored
+# so that its bases face row B, with xqrefa and xqamps between the two vbb
+# sinks and the VCC diodes outside them.
 PITCH = 6.3
 ROW_B = 7.0
 ROW_A = 0.0
@@ -231,7 +256,9 @@ BASE_HALF = 0.975
 EMITTER = (-0.785, 0.77)
 
 # tracks
-VCC_RAIL = (ROW_B + 1.9, ROW_B + 3.4)
+HCOL_BRIDGE = (ROW_B + 1.5, ROW_B + 3.4)
+XRHCOL_Y = ROW_B + 4.75
+VCC_RAIL = (ROW_B + 5.0, ROW_B + 6.5)
 IREF_STRIP = (ROW_B - 1.7, ROW_B - 1.02)
 VREF_TRACK = (ROW_B - 1.0, ROW_B + 1.6)
 VTAIL_TRACK = (0.4, 1.9)
@@ -250,6 +277,7 @@ PASS_Y = 2.6
 SOURCE_BAR = (13.6, 14.6)
 DRAIN_BAR = (0.7, 1.7)
 PGATE_X = 54.5
+PGUP_X = 55.6
 PULL_DOWN_Y = -6.0
 VTAIL_TM1 = (0.2, 2.2)
 VAMP_Y = -3.0
@@ -258,28 +286,34 @@ CLINE_X = 64.0
 CAMP_X = 83.0
 CAP_BOTTOM = -12.4
 XRCAS_X = 20.0
-PGATE_Y = -16.0
-ENIN_Y = -17.0
 
-# Long resistors lie in rows under the block, between two VSS rails. The
-# schematic gives xrpgdn as one straight 345 um rppd, which sets the width.
-BAND_ROWS = (-18.4, -19.9, -21.4)
-BOTTOM_RAIL = (-23.4, -22.4)
-EDGE = 175.0
-ENPD_LEFT = -171.0
-HUP_LEFT = -167.5
+# Long resistors lie under the block between two VSS rails: xrpgdn and
+# xrenpd folded end to end in the upper row, with their terminals facing each
+# other, and xrrefs straight in the lower row.
+FOLDED_TOP = -16.0
+STRAIGHT_TOP = -19.5
+BOTTOM_RAIL = (-21.9, -20.9)
+LEFT = -36.0
+RIGHT = 116.5
+ENPD_X = 56.5
+ENIN_Y = -15.5
+ENIN_RISER = 94.5
 
-# logic group at the left end
-HEAD_X = -165.0
-HEAD_Y = 3.0
-HEAD_SOURCE_BAR = (9.9, 10.7)
-HEAD_DRAIN_BAR = (1.7, 2.5)
-CVEN_X = -150.0
-ENIN_X = -124.0
-HDN_X = -112.5
-HG_X = -117.5
-HG_Y = -7.0
-LOGIC_TOP = 4.0
+# logic group over the capacitors at the right, xrhup folded between them
+CVEN_Y = 4.0
+HUP_X = 79.5
+HEAD_X = 82.0
+HEAD_Y = 9.5
+HEAD_SOURCE_BAR = (16.4, 17.2)
+HEAD_DRAIN_BAR = (8.2, 9.0)
+VEN_VIA_X = 77.7
+HDN_X = 86.0
+HG_X = 87.5
+HG_GAP = 0.8
+HG_Y = 10.0
+LOGIC_VSS = (8.4, 9.1)
+ENIN_X = 95.3
+EN_TOP = 17.0
 
 
 def strap(block, x, y, side):
@@ -308,13 +342,15 @@ def draw_core(block):
     left = xs["xqh1"]
     right = xs["xqh10"]
 
-    # VCC on the helper collectors, one Metal1 strip a side of xqrefb
+    # hcol: helper collectors on one Metal1 sheet, bridged over xqrefb's
+    # collector, up to xrhcol on the axis
     for first, last in (("xqh1", "xqh5"), ("xqh6", "xqh10")):
-        block.rect("Metal1", xs[first] - BAR_HALF, ROW_B + COLLECTOR[0], xs[last] + BAR_HALF, VCC_RAIL[1])
-    for name in ROW_B_CELLS:
-        if name != "xqrefb":
-            block.via("Metal1", "Metal2", xs[name], sum(VCC_RAIL) / 2, 3, 3)
-    block.label("Metal1", "vcc", xs["xqh2"], VCC_RAIL[1] - 0.3)
+        block.rect("Metal1", xs[first] - BAR_HALF, ROW_B + COLLECTOR[0], xs[last] + BAR_HALF, HCOL_BRIDGE[1])
+    block.rect("Metal1", xs["xqh5"], HCOL_BRIDGE[0], xs["xqh6"], HCOL_BRIDGE[1])
+    width = block.size("xrhcol")
+    hcol_end, vcc_end = block.device("xrhcol", -width / 2, XRHCOL_Y).ends()
+    block.rect("Metal1", hcol_end.left, HCOL_BRIDGE[1] - 0.2, hcol_end.right, hcol_end.top)
+    terminal_via(block, vcc_end)
 
     # IREF on the bases, with xqrefb's collector strapped to them
     block.rect("Metal1", left - BASE_HALF, IREF_STRIP[0], right + BASE_HALF, ROW_B + BASE[1])
@@ -352,6 +388,7 @@ def draw_core(block):
         block.vbar("Metal2", x, ROW_A, VCC_RAIL[1], 0.6)
         block.via("Metal1", "Metal2", x, ROW_A, 2, 3)
     block.rect("Metal2", min(left, *drops) - 1.0, VCC_RAIL[0], max(right, *drops) + 1.0, VCC_RAIL[1])
+    block.label("Metal2", "vcc", xs["xqh2"], sum(VCC_RAIL) / 2)
     return xs
 
 
@@ -474,6 +511,20 @@ def draw_passes(block, xs):
         block.vbar("Metal2", x + 0.5, SOURCE_BAR[0], SOURCE_BAR[1] + 1.0, 0.4)
     block.rect("NWell", PASS_X - 0.31, PASS_Y - 0.31, right + 0.31, well_top)
 
+    # pgate pull-up right of the pgate column, its well joined to the passes'
+    pass_top = xmpass.shapes("Activ")[0].top
+    height = block.shape_of("xmpgup").shapes("Activ")[0].height()
+    pull_up = block.device("xmpgup", PGUP_X, pass_top - height)
+    up_gate = (pull_up.shapes("GatPoly")[0].center().x, gate_bar(block, pull_up))
+    drain, source = pull_up.strips()
+    strip_vias(block, drain)
+    block.hbar("Metal2", PGATE_X, drain.center().x, drain.center().y, 0.4)
+    strip_vias(block, source, "Metal3")
+    block.vbar("Metal3", source.center().x, source.center().y, SOURCE_BAR[1], 0.3)
+    block.rect("Metal3", right, SOURCE_BAR[0], source.center().x + 0.15, SOURCE_BAR[1])
+    active = pull_up.shapes("Activ")[0]
+    block.rect("NWell", right, active.bottom - 0.31, active.right + 0.31, active.top + 0.31)
+
     # vref from the helper emitters, along row B and up to the source bar
     # The 2 mA of the vdbl divider flows here, and the extraction leaves out
     # wire resistance, so the route is doubled on Metal3 and Metal4: about
@@ -493,7 +544,7 @@ def draw_passes(block, xs):
     block.via("Metal2", "Metal3", drain_right - 0.7, sum(DRAIN_BAR) / 2, 2, 2)
     block.via("Metal2", "TopMetal1", (PASS_X + drain_right) / 2, sum(DRAIN_BAR) / 2, 2, 2)
     block.label("Metal2", "vtail", PASS_X + 0.7, sum(DRAIN_BAR) / 2)
-    return xmpassd
+    return xmpassd, up_gate
 
 
 def to_rail(block, strip, width=0.3):
@@ -508,7 +559,7 @@ def cap_to_rail(block, name, x):
     block.via("Metal1", "Metal5", x, sum(VSS_RAIL) / 2, 3, 2)
 
 
-def draw_right(block, xs, xmpassd):
+def draw_right(block, xs, xmpassd, up_gate):
     # vdbl divider under xmpassd
     centre = xmpassd.shapes("Activ")[0].center().x
     bottom, upper = resistor_below(block, "xrdbl_hi", centre, -0.3)
@@ -552,18 +603,27 @@ def draw_right(block, xs, xmpassd):
     block.via("Metal2", "Metal3", pull_right + 0.45, ENIN_Y, 1, 2)
     for strip in pull.strips()[0::2]:
         to_rail(block, strip)
+
+    # enin also climbs left of the pull-down to the pull-up's gate
+    first = pull.strips()[0].center().x
+    riser = first - 0.45
+    block.hbar("Metal1", riser - 0.15, first, pull_gate_y, 0.16)
+    block.via("Metal1", "Metal2", riser, pull_gate_y, 1, 1)
+    block.vbar("Metal2", riser, pull_gate_y - 0.15, up_gate[1] + 0.15, 0.3)
+    block.via("Metal1", "Metal2", riser, up_gate[1], 1, 1)
+    block.hbar("Metal1", up_gate[0], riser + 0.15, up_gate[1], 0.16)
+
     drains = pull.strips()[1::2]
     for strip in drains:
         strip_vias(block, strip)
     drain_y = drains[0].center().y
     block.hbar("Metal2", PGATE_X - 0.3, drains[-1].center().x + 0.1, drain_y, 0.4)
 
-    # pgate column from xrpgate down to the long pull-down's track
+    # pgate column from xrpgate down to xrpgdn's terminal in the band
     resistor = block.device("xrpgate", PGATE_X - 0.28, XRPGATE_Y, R90)
     vref_end, pgate_end = resistor.ends("x")
     block.via("Metal1", "Metal2", pgate_end.center().x, pgate_end.center().y, 1, 1)
-    block.vbar("Metal2", PGATE_X, PGATE_Y, pgate_end.top, 0.6)
-    block.via("Metal2", "Metal3", PGATE_X, PGATE_Y, 2, 2)
+    block.vbar("Metal2", PGATE_X, FOLDED_TOP, pgate_end.top, 0.6)
     block.via("Metal1", "Metal3", vref_end.center().x, vref_end.center().y, 1, 1)
     block.rect("Metal2", vref_end.left, vref_end.bottom, vref_end.right, vref_end.top)
     block.vbar("Metal3", vref_end.center().x, VREF_TRACK[0], vref_end.center().y + 0.15, 0.6)
@@ -574,7 +634,8 @@ def draw_right(block, xs, xmpassd):
     plate = block.placed["xcline"].shapes("TopMetal1")[0]
     block.rect("TopMetal1", PASS_X, VTAIL_TM1[0], plate.right, VTAIL_TM1[1])
     block.rect("TopMetal1", plate.left, plate.top - 1.0, plate.right, VTAIL_TM1[1])
-    for x in (CLINE_X + 2.0, CLINE_X + cline_width / 2, CLINE_X + cline_width - 2.0):
+    # Ties stay clear of xmpgate's gate line, which crosses the rail to enin.
+    for x in (CLINE_X + 3.5, CLINE_X + 7.0, CLINE_X + cline_width - 2.0):
         cap_to_rail(block, "xcline", x)
 
     # vamp capacitor, fed on Metal4 from xqamp's emitter under xcline
@@ -596,12 +657,12 @@ def draw_right(block, xs, xmpassd):
     block.label("Metal1", "vcas", vcas_end.center().x, vcas_end.center().y)
 
 
-def band_resistor(block, name, row, left):
-    """A long resistor along x in a band row, left terminal centred at x = left, returning its ends."""
-    length, width = block.size(name, "l"), block.size(name)
-    head = 0.28 if block.devices[name][0] == "rppd" else 0.2
-    placed = block.device(name, left + length + head, BAND_ROWS[row] - width / 2, R90)
-    return placed.ends("x")
+def band_resistor(block, name, rotation, pin_x, top):
+    """A resistor lying along x, its leftmost terminal centred at x = pin_x and its top at y = top."""
+    trial = block.shape_of(name, 0.0, 0.0, rotation)
+    pin = min(trial.shapes("Metal1.pin"), key=lambda box: box.center().x)
+    box = trial.trans * trial.cell.dbbox()
+    return block.device(name, pin_x - pin.center().x, top - box.top, rotation)
 
 
 def rise(block, end, y):
@@ -615,31 +676,30 @@ def rise(block, end, y):
 
 def draw_rails(block):
     for rail in (VSS_RAIL, BOTTOM_RAIL):
-        block.rect("Metal1", -EDGE - 1.0, rail[0], EDGE + 1.0, rail[1])
-        for start in range(-170, 170, 20):
+        block.rect("Metal1", LEFT, rail[0], RIGHT, rail[1])
+        for start in range(int(LEFT) + 1, int(RIGHT) - 16, 20):
             block.ptap(start, sum(rail) / 2 - 0.39, 16.0)
-    for x in (-EDGE - 0.5, EDGE + 0.5):
+    for x in (LEFT + 0.5, RIGHT - 0.5):
         block.vbar("Metal1", x, BOTTOM_RAIL[0], VSS_RAIL[1], 1.0)
-    block.label("Metal1", "vss", -EDGE + 1.0, sum(VSS_RAIL) / 2)
+    block.label("Metal1", "vss", LEFT + 2.0, sum(VSS_RAIL) / 2)
 
 
 def draw_band(block, xs):
-    # xrpgdn: pgate at the right end, VSS at the left
-    vss_end, pgate_end = band_resistor(block, "xrpgdn", 0, -block.size("xrpgdn", "l") / 2 - 0.28)
-    block.rect("Metal1", -EDGE - 0.5, vss_end.bottom, vss_end.right, vss_end.top)
-    x = rise(block, pgate_end, PGATE_Y)
-    block.via("Metal2", "Metal3", x, PGATE_Y, 1, 2)
-    block.hbar("Metal3", PGATE_X - 0.3, x + 0.2, PGATE_Y, 0.6)
+    # xrpgdn: pgate up the column from the lower terminal, VSS from the upper
+    pgate_end, vss_end = band_resistor(block, "xrpgdn", R90, PGATE_X, FOLDED_TOP).ends()
+    block.via("Metal1", "Metal2", PGATE_X, pgate_end.center().y, 1, 1)
+    block.vbar("Metal2", PGATE_X, pgate_end.center().y - 0.2, FOLDED_TOP + 0.1, 0.6)
+    block.rect("Metal1", vss_end.left, vss_end.bottom, vss_end.right, VSS_RAIL[0] + 0.1)
 
-    # xrenpd: enin at the left end, VSS up to the rail at the right
-    enin_end, vss_end = band_resistor(block, "xrenpd", 1, ENPD_LEFT)
+    # xrenpd: enin up to its track from the lower terminal, VSS from the upper
+    enin_end, vss_end = band_resistor(block, "xrenpd", R270, ENPD_X, FOLDED_TOP).ends()
     x = rise(block, enin_end, ENIN_Y)
     block.via("Metal2", "Metal3", x, ENIN_Y, 1, 2)
-    x = rise(block, vss_end, sum(VSS_RAIL) / 2)
-    block.via("Metal1", "Metal2", x, sum(VSS_RAIL) / 2, 1, 2)
+    block.hbar("Metal3", x - 0.3, ENIN_RISER + 0.3, ENIN_Y, 0.6)
+    block.rect("Metal1", vss_end.left, vss_end.bottom, vss_end.right, VSS_RAIL[0] + 0.1)
 
     # xrrefs: refr from xqrefa's emitter resistor at the left end
-    refr_end, vss_end = band_resistor(block, "xrrefs", 2, xs["xqrefa"])
+    refr_end, vss_end = band_resistor(block, "xrrefs", R90, xs["xqrefa"], STRAIGHT_TOP).ends("x")
     top = block.placed["xrref"].ends()[0]
     block.via("Metal1", "Metal2", top.center().x, top.center().y, 2, 1)
     rise(block, refr_end, top.center().y)
@@ -647,6 +707,12 @@ def draw_band(block, xs):
 
 
 def draw_logic(block):
+    # ven capacitor over xcline, the two bottom plates joined on Metal5
+    block.device("xcven", CLINE_X, CVEN_Y)
+    lower = block.placed["xcline"].shapes("Metal5")[0]
+    upper = block.placed["xcven"].shapes("Metal5")[0]
+    block.rect("Metal5", upper.left, lower.top - 0.5, upper.right, upper.bottom + 0.5)
+
     # VLOGIC header, its gate at the top and its source bar over it
     head = block.device("xmhead", HEAD_X, HEAD_Y)
     gate_y = gate_bar(block, head)
@@ -661,54 +727,65 @@ def draw_logic(block):
     block.label("Metal2", "vlogic", HEAD_X + 0.5, sum(HEAD_SOURCE_BAR) / 2)
     block.label("Metal2", "ven", head.strips()[1].center().x, sum(HEAD_DRAIN_BAR) / 2)
 
-    # vlogic down to xrhup
-    vlogic_end, hgate_end = band_resistor(block, "xrhup", 2, HUP_LEFT)
-    x = rise(block, vlogic_end, sum(HEAD_SOURCE_BAR) / 2)
-    block.rect("Metal2", x - 0.15, HEAD_SOURCE_BAR[0], HEAD_X + 0.2, HEAD_SOURCE_BAR[1])
+    # ven from the drain bar, past xrhup, up to the capacitor's top plate
+    ven_y = sum(HEAD_DRAIN_BAR) / 2
+    block.rect("Metal2", VEN_VIA_X - 0.6, HEAD_DRAIN_BAR[0], HEAD_X + 0.7, HEAD_DRAIN_BAR[1])
+    block.via("Metal2", "TopMetal1", VEN_VIA_X, ven_y, 2, 2)
+    plate = block.placed["xcven"].shapes("TopMetal1")[0]
+    block.rect("TopMetal1", plate.right - 1.0, ven_y - 1.0, VEN_VIA_X + 0.85, ven_y + 1.0)
 
-    # hgate: header gate, xrhup and xrhdn on one column
-    column = rise(block, hgate_end, LOGIC_TOP)
-    block.hbar("Metal1", HEAD_X + 0.3, right + 2.5, gate_y, 0.16)
-    block.via("Metal1", "Metal3", right + 2.2, gate_y, 1, 1)
-    block.hbar("Metal3", right + 2.0, column + 0.2, gate_y, 0.4)
-    block.via("Metal2", "Metal3", column, gate_y, 1, 2)
-    block.vbar("Metal2", column, LOGIC_TOP, gate_y, 0.3)
-    divider_low, divider_top = resistor_below(block, "xrhdn", HDN_X, LOGIC_TOP)
-    block.rect("Metal1", divider_top.left, divider_top.bottom, column + 0.2, divider_top.top)
-    block.via("Metal1", "Metal2", column, LOGIC_TOP, 1, 1)
+    # xrhup folded between the capacitors, its terminals level with the header's gate
+    trial = block.shape_of("xrhup", 0.0, 0.0, R180)
+    box = trial.trans * trial.cell.dbbox()
+    pin = trial.shapes("Metal1.pin")[0]
+    vlogic_end, hgate_end = block.device("xrhup", HUP_X - box.center().x, gate_y - pin.center().y, R180).ends("x")
+    x = vlogic_end.center().x
+    block.via("Metal1", "Metal2", x, vlogic_end.center().y, 1, 1)
+    block.vbar("Metal2", x, vlogic_end.center().y, HEAD_SOURCE_BAR[1], 0.3)
+    block.rect("Metal2", x - 0.15, HEAD_SOURCE_BAR[0], HEAD_X + 0.3, HEAD_SOURCE_BAR[1])
 
-    # header gate pull-down on enin
-    pull = block.device("xmhg", HG_X, HG_Y)
-    pull_gate_y = gate_bar(block, pull)
-    block.hbar("Metal1", HG_X - 1.5, pull.strips()[-1].center().x, pull_gate_y, 0.16)
-    block.via("Metal1", "Metal2", HG_X - 1.3, pull_gate_y, 1, 2)
-    block.vbar("Metal2", HG_X - 1.3, ENIN_Y, pull_gate_y, 0.3)
-    block.via("Metal2", "Metal3", HG_X - 1.3, ENIN_Y, 1, 2)
-    for strip in pull.strips()[0::2]:
-        to_rail(block, strip)
+    # hgate: xrhup, the header's gate and xrhdn on one Metal1 line
+    block.hbar("Metal1", hgate_end.left, HDN_X, gate_y, 0.16)
+    divider_low, divider_top = resistor_below(block, "xrhdn", HDN_X, gate_y)
+
+    # header gate pull-down, two in series, the lower one's sources on a
+    # local VSS bar over xcamp's plate
+    pull = block.device("xmhg1", HG_X, HG_Y)
+    width = pull.shapes("Activ")[0].width()
+    lower = block.device("xmhg2", HG_X + width + HG_GAP, HG_Y)
+    for placed in (pull, lower):
+        pull_gate_y = gate_bar(block, placed)
+    pull_right = lower.shapes("Activ")[0].right
     drain = pull.strips()[1]
     strip_vias(block, drain)
-    block.vbar("Metal2", drain.center().x, drain.center().y, divider_low.center().y + 0.2, 0.3)
-    block.hbar("Metal2", drain.center().x - 0.15, divider_low.center().x, divider_low.center().y, 0.4)
+    block.vbar("Metal2", drain.center().x, divider_low.center().y - 0.2, drain.center().y, 0.3)
+    block.hbar("Metal2", divider_low.center().x, drain.center().x + 0.15, divider_low.center().y, 0.4)
     block.via("Metal1", "Metal2", divider_low.center().x, divider_low.center().y, 1, 1)
+    for strip in lower.strips()[0::2]:
+        block.vbar("Metal1", strip.center().x, LOGIC_VSS[0], strip.bottom + 0.1, 0.3)
 
-    # EN input resistor
-    bottom, top = resistor_below(block, "xrenin", ENIN_X, LOGIC_TOP)
+    # hgm on Metal3, over xmhg1's drain
+    middle = pull.strips()[0::2] + [lower.strips()[1]]
+    for strip in middle:
+        strip_vias(block, strip, "Metal3")
+    block.hbar("Metal3", middle[0].left, middle[-1].right, drain.center().y, 0.4)
+    block.rect("Metal1", HG_X - 0.3, LOGIC_VSS[0], pull_right + 1.5, LOGIC_VSS[1])
+    block.ptap(pull_right + 0.6, LOGIC_VSS[0] - 0.05)
+    block.via("Metal1", "Metal5", drain.center().x, sum(LOGIC_VSS) / 2, 2, 2)
+    camp = block.placed["xcamp"].shapes("Metal5")[0]
+    block.rect("Metal5", drain.center().x - 0.6, camp.top - 0.5, drain.center().x + 0.6, LOGIC_VSS[1] + 0.1)
+
+    # EN input resistor, and enin from it and the pull-down's gate down the riser
+    bottom, top = resistor_below(block, "xrenin", ENIN_X, EN_TOP)
     block.label("Metal1", "en", top.center().x, top.center().y)
-    rise(block, bottom, ENIN_Y)
-    block.via("Metal2", "Metal3", bottom.center().x, ENIN_Y, 1, 2)
-    block.hbar("Metal3", ENPD_LEFT - 0.2, block.placed["xmpgate"].shapes("Activ")[0].right + 0.7, ENIN_Y, 0.6)
-
-    # ven capacitor on TopMetal1 from the header drains
-    block.device("xcven", CVEN_X, CAP_BOTTOM)
-    width = block.size("xcven")
-    block.via("Metal2", "TopMetal1", HEAD_X + 1.2, sum(HEAD_DRAIN_BAR) / 2, 2, 2)
-    plate = block.placed["xcven"].shapes("TopMetal1")[0]
-    block.rect("TopMetal1", HEAD_X + 0.3, sum(HEAD_DRAIN_BAR) / 2 - 1.0, plate.right, sum(HEAD_DRAIN_BAR) / 2 + 1.0)
-    block.rect("TopMetal1", plate.left, plate.top - 1.0, plate.right, sum(HEAD_DRAIN_BAR) / 2 + 1.0)
-    for x in (CVEN_X + 2.0, CVEN_X + width / 2, CVEN_X + width - 2.0):
-        cap_to_rail(block, "xcven", x)
-
+    block.hbar("Metal1", pull.strips()[0].center().x, pull_right + 0.6, pull_gate_y, 0.16)
+    block.via("Metal1", "Metal2", pull_right + 0.45, pull_gate_y, 1, 1)
+    block.hbar("Metal2", pull_right + 0.3, ENIN_RISER + 0.15, pull_gate_y, 0.3)
+    block.vbar("Metal2", ENIN_RISER, bottom.center().y - 0.15, pull_gate_y + 0.15, 0.3)
+    block.hbar("Metal2", ENIN_RISER - 0.15, bottom.right, bottom.center().y, 0.3)
+    block.via("Metal1", "Metal2", bottom.center().x, bottom.center().y, 1, 1)
+    block.via("Metal2", "Metal3", ENIN_RISER, bottom.center().y, 1, 1)
+    block.vbar("Metal3", ENIN_RISER, ENIN_Y - 0.3, bottom.center().y + 0.2, 0.6)
 
 
 def draw_spine(block):
@@ -716,16 +793,16 @@ def draw_spine(block):
     # The reference's ground (xrrefs, on the bottom rail) and the sinks' (on
     # the top rail) must not differ by an IR drop that the extraction, with
     # no wire resistance, would not show.
-    block.rect("Metal5", -EDGE - 1.0, BOTTOM_RAIL[0], EDGE + 1.0, VSS_RAIL[1])
+    block.rect("Metal5", LEFT, BOTTOM_RAIL[0], RIGHT, VSS_RAIL[1])
     middle = (BOTTOM_RAIL[0] + VSS_RAIL[1]) / 2
-    block.hbar("TopMetal1", -EDGE - 1.0, EDGE + 1.0, middle, 5.0)
-    for x in range(-170, 171, 5):
+    block.hbar("TopMetal1", LEFT, RIGHT, middle, 5.0)
+    for x in range(int(LEFT) + 4, int(RIGHT) - 2, 5):
         block.via("Metal5", "TopMetal1", x, middle, 2, 2)
     taken = {layer: pya.Region(block.top.begin_shapes_rec(block.layer(layer)))
              for layer in ("Metal2", "Metal3", "Metal4")}
     for rail in (VSS_RAIL, BOTTOM_RAIL):
         y = sum(rail) / 2
-        for x in range(-172, 173, 4):
+        for x in range(int(LEFT) + 2, int(RIGHT) - 1, 4):
             room = pya.Region(pya.DBox(x - 1.0, y - 0.7, x + 1.0, y + 0.7).to_itype(block.layout.dbu))
             if all((room & region).is_empty() for region in taken.values()):
                 block.via("Metal1", "Metal5", x, y, 3, 2)
@@ -735,8 +812,8 @@ def build(devices):
     block = Block(devices)
     xs = draw_core(block)
     draw_core_lower(block, xs)
-    xmpassd = draw_passes(block, xs)
-    draw_right(block, xs, xmpassd)
+    xmpassd, up_gate = draw_passes(block, xs)
+    draw_right(block, xs, xmpassd, up_gate)
     draw_rails(block)
     draw_band(block, xs)
     draw_logic(block)

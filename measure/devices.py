@@ -35,21 +35,29 @@ def difference(high, low):
     return f"({voltage(high)}-{voltage(low)})"
 
 
-def peak_lines(npn, mos, tag="peak", npn_window=None):
+def peak_lines(npn, mos, tag="peak"):
     """ngspice control lines that echo each device's peak stress as 'tag kind path value'.
 
-    npn_window names a 0/1 vector of the run that limits the npn peaks to where it is 1;
     mos=None leaves the MOS devices out.
     """
     lines = []
-    mask = f" * {npn_window}" if npn_window else ""
     for path, (collector, _, emitter) in sorted(npn.items()):
-        lines.append(f"let stress = vecmax({difference(collector, emitter)}{mask})")
+        lines.append(f"let stress = vecmax({difference(collector, emitter)})")
         lines.append(f"echo {tag} vce {path} $&stress")
     for path, (drain, gate, source, _) in sorted((mos or {}).items()):
         for pair in (difference(gate, source), difference(gate, drain), difference(drain, source)):
             lines.append(f"let stress = vecmax(abs{pair})")
             lines.append(f"echo {tag} mos {path} $&stress")
+    return lines
+
+
+def least_vce_lines(npn, paths, window, tag="least"):
+    """Lines that echo the least VCE of the named npn devices where the 0/1 vector window is 1."""
+    lines = []
+    for path in sorted(paths):
+        collector, _, emitter = npn[path]
+        lines.append(f"let headroom = vecmin({difference(collector, emitter)} + 10 * (1 - {window}))")
+        lines.append(f"echo {tag} vce {path} $&headroom")
     return lines
 
 
@@ -59,21 +67,30 @@ def nets(npn, mos):
     return sorted(net for net in found if net not in ("0", "gnd"))
 
 
-def read_peaks(text, tag="peak"):
-    """Parse the echoed peaks into {'vce': {path: volts}, 'mos': {path: volts}}, largest per path."""
-    peaks = {"vce": {}, "mos": {}}
+def read_values(text, tag):
+    """Parse echoed 'tag kind path value' lines into {kind: {path: [values]}}."""
+    values = {"vce": {}, "mos": {}}
     for line in text.splitlines():
         words = line.split()
         if words[:1] != [tag]:
             continue
-        if len(words) != 4 or words[1] not in peaks:
-            raise ListingError(f"peak line not understood: {line.strip()}")
+        if len(words) != 4 or words[1] not in values:
+            raise ListingError(f"{tag} line not understood: {line.strip()}")
         try:
             value = float(words[3])
         except ValueError as error:
-            raise ListingError(f"peak line not understood: {line.strip()}") from error
+            raise ListingError(f"{tag} line not understood: {line.strip()}") from error
         if not math.isfinite(value):
-            raise ListingError(f"peak line not understood: {line.strip()}")
-        kind = peaks[words[1]]
-        kind[words[2]] = max(value, kind.get(words[2], value))
-    return peaks
+            raise ListingError(f"{tag} line not understood: {line.strip()}")
+        values[words[1]].setdefault(words[2], []).append(value)
+    return values
+
+
+def read_peaks(text, tag="peak"):
+    """Parse the echoed peaks into {'vce': {path: volts}, 'mos': {path: volts}}, largest per path."""
+    return {kind: {path: max(found) for path, found in paths.items()} for kind, paths in read_values(text, tag).items()}
+
+
+def read_least(text, tag="least"):
+    """Parse the echoed least VCE into {path: volts}, smallest per path."""
+    return {path: min(found) for path, found in read_values(text, tag)["vce"].items()}

@@ -30,10 +30,22 @@ def test_peak_lines_take_collector_less_emitter():
     assert "let stress = vecmax(abs(v(g)-v(s)))" in lines
     assert "let stress = vecmax(abs(v(g)-v(d)))" in lines
     assert "let stress = vecmax(abs(v(d)-v(s)))" in lines
-    windowed = devices.peak_lines(npn, mos, npn_window="enabled")
-    assert "let stress = vecmax((v(c)-0) * enabled)" in windowed
-    assert "let stress = vecmax(abs(v(g)-v(s)))" in windowed
-    assert not any("v(g)" in line for line in devices.peak_lines(npn, None, npn_window="enabled"))
+    assert not any("v(g)" in line for line in devices.peak_lines(npn, None))
+
+
+def test_least_vce_lines_mask_outside_the_window():
+    npn = {"xdut.xt1": ("e1", "vtail", "t1"), "xdut.xq": ("c", "b", "0")}
+    lines = devices.least_vce_lines(npn, ["xdut.xt1"], "late")
+    assert lines == ["let headroom = vecmin((v(e1)-v(t1)) + 10 * (1 - late))", "echo least vce xdut.xt1 $&headroom"]
+
+
+def test_least_keeps_the_smallest_in_either_order():
+    first = "least vce xdut.xt1 0.41\nleast vce xdut.xt1 0.35\nleast vce xdut.xt2 0.5\n"
+    second = "least vce xdut.xt2 0.5\nleast vce xdut.xt1 0.35\nleast vce xdut.xt1 0.41\n"
+    for text in (first, second):
+        assert devices.read_least(text) == {"xdut.xt1": 0.35, "xdut.xt2": 0.5}
+    with pytest.raises(ListingError, match="not understood"):
+        devices.read_least("least vce xdut.xt1 low\n")
 
 
 def test_peaks_keep_the_largest_in_either_order():

@@ -2,7 +2,9 @@
 
 Each entry is a failure we hit while designing, with its cause and the fix. Figures are
 schematic simulations at the corner named, from the project's benches or, where an entry says
-so, from short (1.5 ns) scratch runs of the whole chain with a kick in place of the tank noise.
+so, from short (1.5 to 20 ns) scratch runs of the whole chain with a kick in place of the tank
+noise. Entries marked "extracted" come from `signoff sim signoff/autodbl.toml` on the drawn
+blocks.
 
 ## Bias
 
@@ -39,6 +41,49 @@ ff_cold (op bench). The doubler needs about 0.625 / 0.69 / 0.62 / 0.625 V, and i
 0.06 dB per mV. Open: ss_hot is about 100 mV low and ff_cold 45 mV high, which sets the corner misses of
 p_out, t_on, settle and vce_peak_lowz.
 
+**The pin crept for the whole run (second chain).** The pin sat on the 21.5 kohm helper feed
+with its 1 pF, and its disabled voltage differed from its enabled one, so vtail crept for 20 ns
+and the carrier with it (5 dB at tt, 17 dB at ss_hot). Fix: the pin sits on two diodes and
+1.9 kohm, which hold it at the same voltage in both states, and ten helpers make vref from it.
+The tail line and the vdbl divider hang on vref through PMOS passes, whose gates rest at vref
+while EN is low, so the chain is off without any logic level. The pin now sits 0.60 V (ss_hot)
+to 0.76 V (ff_cold) under VCC for 90 to 110 uA.
+
+**A dropping resistor on the helpers coupled into the pin.** 0.4 kohm in the helpers'
+collector stepped by 0.44 V as their current came up at the enable edge, and their Cbc put a
+45 mV dip on the pin that took 2 ns to recover. Fix: 50 ohm, which still keeps the helpers'
+VCE near 1.5 V at ff_cold.
+
+**Thirty helpers coupled vref's step into the pin.** vref falls about 0.15 V at the enable
+edge (the helpers go from 5 uA to 2 mA); through 30 cells' Cbe that put a 17 mV dip on the pin,
+which recovers with the pin's 2.6 ns. Fix: ten helpers.
+
+**The tails lost current at hot.** They run at ten times the reference density, so their
+VT ln 10 takes current away as they warm: 10 % less at ss_hot. Fix: half the reference's
+emitter resistance is rsil (+3000 ppm/K). The 1 mA tail cells of that revision carried 0.97 to
+0.995 mA at every corner (op bench).
+
+**vdbl settles in 1.4 to 2.1 ns (extracted), not 1 ns.** The doubler's coupling capacitors
+(about 2 pF, whose other plates sit on VCC through the amplifier's coils) charge from the
+divider. Tried: a 300 ohm divider (3.3 ns at tt), a compensated divider with 3.9 pF across its
+upper resistor (the bases' own capacitance is not a MIM, so it over-compensated and left a
+tail that took 7.8 ns), and a 110 ohm divider with a 3.4 times wider pass (1.4 to 2.1 ns,
+committed). A faster line needs an active driver whose pull-up is off without EN. Open.
+
+**vdbl from a fraction of vref.** The old stack made vdbl from two VBE less one at low current
+density, a slope of -1.2 mV/K, while the doubler's drive needs about VBE at its 3 mA peak less
+0.35 V (-0.6 mV/K, doubler sweep at fixed drive). Fix: 0.68 x vref, whose slope is near -0.65
+mV/K. It does not follow process as far as a cell at 3 mA would (ss_cold against ff_cold: 27
+against 59 mV), which leaves part of the corner spread of the output.
+
+**The chain stayed on for 6 ns after EN fell.** The pass gates came back up only through the
+20 kohm string, and meanwhile the passes fought the line pull-downs (off bench: 37.9 mA at
+10 ns, extracted). Fix: a PMOS ties the pass gates to vref whenever EN is low.
+
+**The header gate rang over VLOGIC.** ven's rise coupled the header's gate 60 mV over VLOGIC
+at ff_cold, and the one pull-down NMOS saw 1.38 V across it (extracted chain). Fix: two NMOS in
+series, and the enable divider at 91 % of the pin.
+
 ## Oscillator and buffer
 
 **Emitter-side trim covered about 1 %.** Capacitance across the emitters reaches the tank only
@@ -69,6 +114,19 @@ gate filters, and the trim logic runs from a local rail 2 to 4 % under VLOGIC.
 **The amplifier's input pulled the buffer down.** Its 12 cells a side load each output with
 about 0.1 pF, which dropped the swing to 0.17 V through a 0.25 pF coupling capacitor. Fix:
 0.6 pF coupling capacitors.
+
+**The trim settled late.** With the trim logic on the EN-switched rail, the 10 kohm, 0.2 pF
+gate filters charged only after EN, so the frequency moved for 3 ns. Fix: 2 kohm.
+
+**The oscillator's amplitude rose as its tails warmed.** A 1 mA tail cell with 100 ohm warms
+by about 9 K after EN, and its current rises 14 %. Fix: two 0.5 mA cells with 235 ohm for each
+core cell, which halves each cell's power and doubles the drop.
+
+**Extraction pulled the tank down 8 % and shrank the trim span by a third.** About 22 fF of base
+wiring a side and the switches' own finger capacitance (osc block bench, extracted). The base
+buses moved to TopMetal1 (a Metal3 first cut gave 36 fF). Fix: 138 pH base coils in place of
+156 pH, which put codes 0 to 3 at 31.1 to 29.0 GHz small-signal at tt, and code 0 at ss_hot
+and code 3 at ff_cold inside the band.
 
 ## Amplifier
 
@@ -109,6 +167,24 @@ with each side's CE bases, for a common-mode K of at least 60 and 0.6 dB less ga
 **Trap tuned by AC lands low.** The small-signal minimum is near 56 GHz with 19 pH, the
 large-signal one at 59.9 GHz. Fix: the trap is tuned in the chain run.
 
+**The trap was narrow.** The 19 pH, Q 15 trap had a band of about 2 GHz, and a 0.7 or 1.4
+times coil moved the common mode on the doubler bases to 38 or 35 mV. Fix: 0.38 pF split
+capacitors and 0.9 ohm of rsil to a trap pin whose 14 um route is the inductance (about
+7 pH), for a Q near 2. With the route 0.7 and 1.4 times as long p_out moved by -0.3 and
++0.4 dB (scratch runs, 20 um lines); the make target `trap` records it on the chain.
+
+**The amplifier did not limit.** Its output followed the oscillator in proportion on the
+first chain, because both followed vtail. With vtail held, it compresses a 2:1 input step to
+0.8 to 0.9 dB at tt and ff_cold, but to 1.2 to 2.2 dB at ss_hot (amp_limit bench), since a
+switched pair at 30 GHz on slow devices and extracted wiring is still partly linear. The drive
+is held instead by holding the oscillator's amplitude (osc_hold row).
+
+**The amplifier's drive rose as its tail warmed.** 12 tail cells at 1 mA put +0.3 dB of drive,
+and about +0.9 dB of output, into the first 10 ns. Fix: 24 cells at 0.5 mA with 235 ohm.
+
+**Extraction cost the amplifier 2 dB of gain.** Its bases carry 28 fF and its tail 63 fF of
+wiring (amp block bench). The drive at ss corners fell to 0.25 V.
+
 ## Doubler
 
 **Node impedance too high.** The series capacitor alone with an 85 pH coil put 57 ohm at the
@@ -124,6 +200,15 @@ needs 0.625 V at tt.
 **Thermal settling in the drive sweep.** The 4.9 ns thermal time constant of a cell would need
 20 ns per drive step. Fix: each cell's thermal node starts from an .ic iterated with the drive
 amplitude.
+
+**The collectors passed 3 V at ff_cold.** The tied collectors swing about VCC plus 0.4 V, and
+VCC is 2.625 V there (3.04 V at 0.3 dBm in the drive sweep). Fix: the feed coil returns to VCC
+through 33 ohm, bypassed, so the collectors sit about 0.3 V lower at full drive; 2.86 V at
++2 dBm.
+
+**The output rose for 20 ns as the cells warmed.** A doubler cell warms about 10 K with a
+time constant near 10 ns, and class C turns that into about 0.3 dB. Fix, in part: 8 ohm of rsil
+under each emitter, which takes a third off the sensitivity to vdbl and to temperature.
 
 ## Chain
 
@@ -158,6 +243,26 @@ collectors reach 3.3 to 3.7 V, over the 3.0 V allowed under the low-impedance ru
 **The reference npn at the corners.** With 5 kohm ahead of its collector, the reference npn
 reached 1.62 to 1.73 V of VCE at ss_cold, ss_hot and ff_cold, where the pin sits higher. Fix:
 8 kohm, for at most 1.50 V.
+
+**t_on at ff_cold is 7.1 ns (extracted).** The carrier keeps rising for the whole run at
+ff_cold (2.8 dBm at 3 ns, 4.7 dBm at 20 ns), because the amplifier's tails and the doubler's
+cells warm after EN and the doubler multiplies the drive's rise about three times. Tried: the
+held bias (6.3 ns at tt on the first run of this chain), degenerated amplifier tails and doubler
+emitters (4.5 ns at tt, 7.0 ns at ff_cold), degenerated oscillator tails (4.8 ns at tt, 7.1 ns
+at ff_cold). A bias that warms with the tails, or a doubler drive that does not follow the
+amplifier's tail current, is the next step. Open.
+
+**The chain bench took 13 CPU-minutes on the schematic.** Fix: reltol 1e-3 in the chain's own
+decks (over 5 ns at tt it moved p_out by 0.05 dB and the frequency by 0.2 %) and tank noise
+every 10 ps; 7.8 CPU-minutes at tt on the extracted blocks, still over the 6 minutes aimed at.
+
+**Extraction renames devices.** Magic numbers the devices of a cell that labels none, so the
+stress rows classify npn devices by their base net, not their name, and every block labels
+the internal nets that benches read (tail emitters, the doubler's emitters).
+
+**The oscillator bench did not finish on the extracted blocks.** Its loop over codes with the
+bias switched off and on ran past 30 minutes. Fix: the chain's trim runs report the tails'
+least VCE while oscillating, the chain covers every MOS device, and the bench is gone.
 
 ## Benches
 
