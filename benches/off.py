@@ -10,10 +10,12 @@ from spice import BenchError, chain_includes, environment, listing, simulate  # 
 
 from measure import devices, spectrum  # noqa: E402
 
-STEP = 2e-12
-STOP = 10e-9
+# After EN falls, the diodes of vbb and vamp recharge their bypass capacitors with a
+# current that dies away over tens of ns; the static current is read at 35-40 ns.
+STEP = 20e-12
+STOP = 40e-9
 FALL = 3e-9
-AVERAGE_FROM = 8e-9
+AVERAGE_FROM = 35e-9
 
 SUPPLIES = """
 vcc vcc 0 {vdd}

@@ -10,9 +10,11 @@ xrenpd enin vss vss rppd w=0.5u l=57u
 
 * switched logic rail
 * ven is VLOGIC while EN is high and 0 V otherwise, so the trim logic draws
-* nothing from VLOGIC with EN low. The header gate is pulled up to VLOGIC and
-* pulled down to 9 % of it, which keeps its |VGS| near 1.2 V at VLOGIC 1.32 V.
+* nothing from VLOGIC with EN low. The header gate rests at 85 % of VLOGIC and is
+* pulled down to 9 % of it with EN. Resting at VLOGIC itself, it left the header
+* at exactly 1.32 V at ff_cold, and the enable edge kicked it 55 mV over.
 xrhup vlogic hgate vss rppd w=0.5u l=57u
+xrhbl hgate vss vss rppd w=0.5u l=330u
 xrhdn hgate hgs vss rppd w=0.5u l=5.5u
 * two in series: ven's rise couples hgate over VLOGIC for a moment at the edge
 xmhg1 hgs enin hgm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u

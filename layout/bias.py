@@ -27,9 +27,11 @@ GRID = 0.005
 
 # Bends given to long rppd resistors that the schematic draws straight. The
 # stripe length is set so that the model's length equals the schematic's l.
-# LVS counts each bend as 2 w + ps instead and allows 1 %. It reads xrhup
-# 0.8 % long, so it can take no more bends, and the 57 um xrenpd none at all.
-FOLDS = {"xrpgdn": 3, "xrhup": 1}
+# LVS counts each bend as 2 w + ps instead and allows 1 %, which is about
+# 0.45 um of length a bend at w = 0.5 um. It reads xrhup 0.8 % long, so it can
+# take no more bends, and the 57 um xrenpd none at all. The 330 um xrhbl takes
+# six (0.8 %) and lies above the VCC rail in seven stripes.
+FOLDS = {"xrpgdn": 3, "xrhup": 1, "xrhbl": 6}
 
 # rppd model terms for a bent resistor: leff = (b + 1) l + b (2 weff / kappa + ps)
 KAPPA = 1.85
@@ -169,8 +171,10 @@ class Block:
             body = extent("PolyRes" if model != "cap_cmim" else "MIM").bbox().to_dtype(self.layout.dbu)
             width, length, bends = microns(params["w"]), microns(params["l"]), int(params.get("b", 0))
             if bends:
+                # The bends overhang the stripes by w at one bend and by
+                # nearly 2.5 w at six.
                 good = near(body.width(), (bends + 1) * width + bends * BEND_SPACE)
-                good = good and length < body.height() < length + 2 * width
+                good = good and length < body.height() < length + 3 * width
             else:
                 good = near(body.width(), width) and near(body.height(), length)
             if model == "cap_cmim":
@@ -314,6 +318,10 @@ HG_Y = 10.0
 LOGIC_VSS = (8.4, 9.1)
 ENIN_X = 95.3
 EN_TOP = 17.0
+
+# hgate bleeder over the VCC rail, its top level with the header's well
+BLEED_X = -34.0
+BLEED_TOP = 18.84
 
 
 def strap(block, x, y, side):
@@ -788,6 +796,25 @@ def draw_logic(block):
     block.vbar("Metal3", ENIN_RISER, ENIN_Y - 0.3, bottom.center().y + 0.2, 0.6)
 
 
+def draw_bleed(block):
+    # xrhbl: VSS end low at the left, hgate end high at the right
+    trial = block.shape_of("xrhbl", 0.0, 0.0, R90, True)
+    box = trial.trans * trial.cell.dbbox()
+    vss_end, hgate_end = block.device("xrhbl", BLEED_X, BLEED_TOP - box.top, R90, True).ends("x")
+
+    # VSS: up the block's left edge from the rail
+    block.vbar("Metal1", LEFT + 0.5, VSS_RAIL[1] - 0.1, vss_end.top, 1.0)
+    block.rect("Metal1", LEFT + 0.5, vss_end.bottom, vss_end.right, vss_end.top)
+
+    # hgate: Metal4 along the top edge to xrhdn's upper terminal
+    track = hgate_end.center().y
+    block.via("Metal1", "Metal4", hgate_end.center().x, track, 1, 1)
+    divider_top = block.placed["xrhdn"].ends()[1].center()
+    block.via("Metal1", "Metal4", divider_top.x, divider_top.y, 1, 1)
+    block.vbar("Metal4", divider_top.x, divider_top.y - 0.2, track + 0.2, 0.4)
+    block.hbar("Metal4", hgate_end.center().x - 0.2, divider_top.x + 0.2, track, 0.4)
+
+
 def draw_spine(block):
     """Metal5 and TopMetal1 over the band, tied to both VSS rails wherever the lower metals leave room."""
     # The reference's ground (xrrefs, on the bottom rail) and the sinks' (on
@@ -817,6 +844,7 @@ def build(devices):
     draw_rails(block)
     draw_band(block, xs)
     draw_logic(block)
+    draw_bleed(block)
     draw_spine(block)
     return block
 
