@@ -10,16 +10,21 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from spice import BenchError, chain_includes, environment, listing, simulate  # noqa: E402
+from spice import TRANSIENT, BenchError, chain_includes, environment, listing, simulate  # noqa: E402
 
 from measure import devices, spectrum  # noqa: E402
 
 TARGET_GHZ = 61.0
 CODES = (0, 1, 2, 3)
 STEP = 0.5e-12
-# noise samples every 10 ps: white to 50 GHz, well past the tank's band, with
-# few breakpoints for the integrator to restart at
+# Tank noise seeds the start-up as the coils' own noise would: samples every
+# 10 ps, white to 50 GHz, well past the tank's band, from the start of the run
+# to 3 ns, past the oscillator's growth at every corner. Later it would only add
+# phase noise, which this bench does not read, and each sample is a breakpoint:
+# over the whole run they cost 12 % more time points. A fixed seed.
 NOISE_STEP = 10e-12
+NOISE_STOP = 3e-9
+NOISE_SEED = 1
 TRIM_STOP = 1.2e-9
 CHAIN_STOP = 20e-9
 EN_EDGE = 0.2e-9
@@ -154,14 +159,31 @@ let late = time ge {TRIM_STOP - 0.6e-9:.4g}
     return frequencies, peaks, headroom
 
 
+def noise_points(sigma):
+    """Two seeded white noise currents as PWL points, NOISE_STEP apart, zero after NOISE_STOP."""
+    generator = np.random.default_rng(NOISE_SEED)
+    steps = int(round(NOISE_STOP / NOISE_STEP))
+    times = np.arange(steps + 1) * NOISE_STEP
+    sources = []
+    for _ in range(2):
+        values = generator.normal(0.0, sigma, steps + 1)
+        values[-1] = 0.0
+        pairs = [f"{t:.4g} {v:.4g}" for t, v in zip(times, values)]
+        sources.append("\n+ ".join(" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)))
+    return sources
+
+
 def chain_run(folder, includes, code, npn, mos, noise_sigma):
+    noise = noise_points(noise_sigma)
     circuit = SOURCES + trim_levels(code) + f"""
 xdut vcc vlogic 0 iref en trim1 trim0 rfout autodbl trap_scale={TRAP_SCALE:g}
 rload rfout 0 50
 ven en_src 0 pwl(0 0 {EN_EDGE - 10e-12:.4g} 0 {EN_EDGE + 10e-12:.4g} {{vlogic}})
 * tank noise from the base coils' loss, sized by .noise; ngspice devices are silent
-inoisep xdut.xfront.basep xdut.xfront.vbb dc 0 trrandom(2 {NOISE_STEP:.3g} 0 {noise_sigma:.4g} 0)
-inoisen xdut.xfront.basen xdut.xfront.vbb dc 0 trrandom(2 {NOISE_STEP:.3g} 0 {noise_sigma:.4g} 0)
+inoisep xdut.xfront.basep xdut.xfront.vbb pwl(
++ {noise[0]})
+inoisen xdut.xfront.basen xdut.xfront.vbb pwl(
++ {noise[1]})
 """
     wanted = ["vcc", "vlogic", "rfout", "en", "iref", "xdut.xfront.basep", "xdut.xfront.basen", "xdut.xdbl.bp",
               "xdut.xdbl.bn", "xdut.xfront.colp", "xdut.xfront.coln", "xdut.xfront.ampinp", "xdut.xfront.ampinn",
@@ -216,16 +238,21 @@ def main():
     env = environment()
     folder = Path(env["dir"])
     includes = chain_includes(env)
+    transient = includes + TRANSIENT
 
     front_circuit = SOURCES + trim_levels(0) + FRONT + "ven en_src 0 {vlogic}\n"
-    front_npn, front_mos = listing(folder, includes, front_circuit)
-    frequencies, trim_peaks, tail_headroom = trim_search(folder, includes, front_npn, front_mos)
+    front_npn, front_mos = listing(folder, transient, front_circuit)
+    frequencies, trim_peaks, tail_headroom = trim_search(folder, transient, front_npn, front_mos)
     code = spectrum.nearest_code(frequencies, TARGET_GHZ)
 
     chain_circuit = SOURCES + trim_levels(code) + "xdut vcc vlogic 0 iref en trim1 trim0 rfout autodbl\nven en_src 0 0\nrload rfout 0 50\n"
-    npn, mos = listing(folder, includes, chain_circuit)
-    sigma = coil_noise(folder, includes, frequencies[code] / 2 * 1e9) * math.sqrt(1 / (2 * NOISE_STEP))
-    output = chain_run(folder, includes, code, npn, mos, sigma)
+    npn, mos = listing(folder, transient, chain_circuit)
+    # Linear steps between the samples shape the density by sinc^4(f T), so the
+    # samples are scaled up to give the coils' density at the oscillation frequency.
+    f_osc = frequencies[code] / 2 * 1e9
+    shaping = np.sinc(f_osc * NOISE_STEP) ** 2
+    sigma = coil_noise(folder, includes, f_osc) * math.sqrt(1 / (2 * NOISE_STEP)) / shaping
+    output = chain_run(folder, transient, code, npn, mos, sigma)
 
     names = ["v(rfout)", "vosc", "v(en)", "vcm", "pdc", "vdrive", "vampin", "vcol"]
     line_names = [f"v({net})" for net in BIAS_LINES.values()]

@@ -6,16 +6,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from spice import BenchError, chain_includes, environment, listing, simulate  # noqa: E402
+from spice import TRANSIENT, BenchError, chain_includes, environment, listing, simulate  # noqa: E402
 
 from measure import devices, spectrum  # noqa: E402
 
 # After EN falls, the diodes of vbb and vamp recharge their bypass capacitors with a
-# current that dies away over tens of ns; the static current is read at 35-40 ns.
-STEP = 20e-12
-STOP = 40e-9
+# current that dies away as 1/t, since a diode charges them: 3 to 5 uA over the
+# static current at 40 ns, 0.3 to 0.7 uA at 190 ns (ff_cold, ss_hot). The disabled
+# current is read at 180-200 ns. The step limit only matters once the IP is off:
+# while it oscillates, the error control takes steps under 1 ps.
+STEP = 50e-12
+STOP = 200e-9
 FALL = 3e-9
-AVERAGE_FROM = 35e-9
+AVERAGE_FROM = 180e-9
 
 SUPPLIES = """
 vcc vcc 0 {vdd}
@@ -67,7 +70,7 @@ echo supply {name} $&i_vcc $&i_vlogic
 def main():
     env = environment()
     folder = Path(env["dir"])
-    includes = chain_includes(env)
+    includes = chain_includes(env) + TRANSIENT
     worst = {"vce": {}, "mos": {}}
     for name, state in STATES.items():
         circuit = SUPPLIES + state

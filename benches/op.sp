@@ -2,6 +2,8 @@ autodbl operating point: bias lines, tail VCE and the IREF pin's headroom
 .include circuits/passives.spice
 .include circuits/autodbl.spice
 .include benches/iref_source.spice
+* KLU in place of the sparse solver: the same time points in half the time
+.option klu
 .param enable=1 iset=100u
 
 vcc vcc 0 {vdd}

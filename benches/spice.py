@@ -36,6 +36,12 @@ def chain_includes(env):
                           ROOT / "circuits/autodbl.spice", ROOT / "benches/iref_source.spice"])
 
 
+# KLU in place of the default sparse solver halves a transient of the extracted
+# chain (same time points, results equal to 1e-7 V over 2 ns at tt); it breaks
+# .noise, so only transient and operating-point decks take it.
+TRANSIENT = "\n.option klu"
+
+
 def simulate(folder, name, text):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"

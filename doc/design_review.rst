@@ -120,7 +120,9 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
      - Off is the state that needs no logic level: a PMOS ties the pass gates to vref unless
        EN is high; the trim logic runs from a rail that VLOGIC feeds only while EN is high.
      - ``off``: EN falling from high, VLOGIC at 0 V, and EN floating; rows for VCC current in
-       each, VLOGIC current with EN low, and MOS stress.
+       each, VLOGIC current with EN low, and MOS stress. After EN falls the current is read
+       at 180-200 ns, once the diodes of vbb and vamp have recharged their bypass capacitors
+       (at 35-40 ns it still read 10.8 to 12.5 uA).
    * - F4
      - t_on was the first crossing of 90 % while the output still moved 1.05 dB.
      - t_on unproven
@@ -134,8 +136,10 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
      - likely blocks p_out extracted
      - 2 x 0.38 pF split capacitors and 0.9 ohm to a trap pin whose route (a line model in
        the top level, about 7 pH) is the inductance, Q near 2.
-     - ``chain`` row ``cm2f``; ``make trap`` runs the chain at tt with the route 0.7 and 1.4
-       times as long.
+     - ``chain`` row ``cm2f`` (open: 19 to 27 mV against 20 mV); ``make trap`` runs the chain
+       at tt with the route 0.7 and 1.4 times as long: p_out -0.36 and +1.00 dBm against
+       +0.22 dBm, common mode 22.5 and 38.1 mV against 26.9 mV (extracted, run outside CI on
+       this revision).
 
 Smaller items of the same review: the R10 and S1 rows above carried wrong text (R1's figures
 and 5 kohm), now rewritten for the current design. The trim switches are two mirrored halves

@@ -171,7 +171,10 @@ large-signal one at 59.9 GHz. Fix: the trap is tuned in the chain run.
 times coil moved the common mode on the doubler bases to 38 or 35 mV. Fix: 0.38 pF split
 capacitors and 0.9 ohm of rsil to a trap pin whose 14 um route is the inductance (about
 7 pH), for a Q near 2. With the route 0.7 and 1.4 times as long p_out moved by -0.3 and
-+0.4 dB (scratch runs, 20 um lines); the make target `trap` records it on the chain.
++0.4 dB (scratch runs, 20 um lines). On the extracted chain at tt (`make trap`, code 1,
+61.16 GHz), the route at 0.7 and 1.4 times its length gives p_out -0.36 and +1.00 dBm against
++0.22 dBm, and 22.5 and 38.1 mV of common mode on the doubler bases against 26.9 mV: the power
+holds, the common mode does not, and cm2f is open (signoff/pending).
 
 **The amplifier did not limit.** Its output followed the oscillator in proportion on the
 first chain, because both followed vtail. With vtail held, it compresses a 2:1 input step to
@@ -256,6 +259,26 @@ amplifier's tail current, is the next step. Open.
 decks (over 5 ns at tt it moved p_out by 0.05 dB and the frequency by 0.2 %) and tank noise
 every 10 ps; 7.8 CPU-minutes at tt on the extracted blocks, still over the 6 minutes aimed at.
 
+**The chain bench ran past its 20 minutes at tt in a whole sign-off run.** On the extracted
+blocks the 20 ns run took 13.6 minutes at tt with six other runs on the machine (seed 1), 14.0
+with seed 2 and 12.5 with no tank noise, so nothing hung: eight parallel runs pushed the
+nominal tt run and sample 1 past the limit. Each time point cost about 18 ms, half of it in the
+default sparse solver's factorisation. A 1 ps step limit in place of 0.5 ps moved the output
+frequency by -0.43 GHz and p_out by -0.44 dB at tt (Gear's phase error at 33 points a period)
+and was dropped. Fix: KLU in every transient deck (the same time points and results within
+1e-7 V over 2 ns at tt, at half the time; .noise keeps the default solver), and the tank noise
+only over the first 3 ns, where it seeds the start-up (t_on at tt was 4.76 ns with noise and
+without), as seeded PWL points: its breakpoints had cost 12 % more time points. The chain bench now
+takes 6.4 CPU-minutes at tt (1.6 for the trim runs), and a whole `make check` 17.3 minutes on
+8 cores and 113 CPU-minutes.
+
+**The disabled VCC current read 10.8 to 12.5 uA after EN fell.** The off bench read it at
+35-40 ns, where the diodes of vbb and vamp still recharge their bypass capacitors: a diode
+charging a capacitor gives a current that falls as 1/t, 3 to 5 uA over the static current at
+40 ns and 0.3 to 0.7 uA at 190 ns (ff_cold, ss_hot). The static current with EN low is 7.5 to
+8.8 uA (float and no-logic states), of which about 5 uA is the pass-gate string that keeps the
+helpers biased. Fix: the fall state runs to 200 ns and reads 180-200 ns.
+
 **Extraction renames devices.** Magic numbers the devices of a cell that labels none, so the
 stress rows classify npn devices by their base net, not their name, and every block labels
 the internal nets that benches read (tail emitters, the doubler's emitters).
@@ -275,3 +298,28 @@ zeros. Fix: each figure is checked for length before it is printed.
 **A listing run with no analysis exits with status 1.** The chain bench reads the device
 list from `listing e`; ngspice reports an empty netlist when no analysis follows. Fix: the
 listing run solves the operating point first, which also checks it.
+
+## Crossed corners
+
+`make crossed` runs each block's own bench once, on the schematic, outside CI, at six corners
+that the specification's ranges allow but the locked corners do not cross: slow HBT and MOS with
+fast passives, hot, at 2.375 V; fast devices with slow passives, cold, at 2.625 V; fast devices
+at 85 C and 2.375 V; slow devices cold at 2.625 V; and sf and fs MOS at typical for the trim
+switches. Last run on this revision of the circuits (build/crossed): every block row was met.
+
+| Row (block bench) | Limit | Worst of the six | Where |
+|---|---|---|---|
+| bias_headroom, IREF pin under VCC, 90 to 110 uA, EN high and low | >= 0.4 V | 0.660 V | slow devices, fast passives |
+| osc_loop_gain, least over the four codes | >= 1.5 | 2.31 | slow devices, fast passives |
+| buf_gain | >= -4 dB | -3.31 dB | slow devices, fast passives |
+| amp_block_k | >= 1 | 42.0 | fast devices, slow passives |
+| dbl_spur30 | <= -20 dBc | -72.7 dBc | fast devices, slow passives |
+
+Nothing needed mending. Two figures sit near a limit without a row of their own: the bias block
+alone draws 7.6 uA from VCC with EN low at fast devices, 85 C and 2.375 V (6.1 to 6.9 uA at the
+others), and the whole chain's disabled current, 7.5 to 9.1 uA at the locked corners, was not
+run at the crossed corners. At sf and fs the oscillator's loop gain and resonance agree
+within 1 % of each other at every code, so the trim switches do not care which MOS device is
+fast. An earlier run, before the pass gates were tied
+to vref with EN low, gave 13.3 uA for the bias block at fast devices and 85 C: the pass-gate
+string then held the passes only 0.1 V off, and their leakage at 85 C ran through to VSS.
