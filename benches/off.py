@@ -14,7 +14,8 @@ from measure import devices, spectrum  # noqa: E402
 # current that dies away as 1/t, since a diode charges them: 3 to 5 uA over the
 # static current at 40 ns, 0.3 to 0.7 uA at 190 ns (ff_cold, ss_hot). The disabled
 # current is read at 180-200 ns. The step limit only matters once the IP is off:
-# while it oscillates, the error control takes steps under 1 ps.
+# while it oscillates, the error control takes steps near 1 ps (about 2000 points
+# in 2 ns at ff_cold).
 STEP = 50e-12
 STOP = 200e-9
 FALL = 3e-9

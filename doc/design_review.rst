@@ -122,7 +122,7 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
      - ``off``: EN falling from high, VLOGIC at 0 V, and EN floating; rows for VCC current in
        each, VLOGIC current with EN low, and MOS stress. After EN falls the current is read
        at 180-200 ns, once the diodes of vbb and vamp have recharged their bypass capacitors
-       (at 35-40 ns it still read 10.8 to 12.5 uA).
+       (at 35-40 ns the previous sign-off run, extracted, still read 10.8 to 12.5 uA).
    * - F4
      - t_on was the first crossing of 90 % while the output still moved 1.05 dB.
      - t_on unproven

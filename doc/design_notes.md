@@ -259,8 +259,8 @@ amplifier's tail current, is the next step. Open.
 decks (over 5 ns at tt it moved p_out by 0.05 dB and the frequency by 0.2 %) and tank noise
 every 10 ps; 7.8 CPU-minutes at tt on the extracted blocks, still over the 6 minutes aimed at.
 
-**The chain bench ran past its 20 minutes at tt in a whole sign-off run.** On the extracted
-blocks the 20 ns run took 13.6 minutes at tt with six other runs on the machine (seed 1), 14.0
+**The chain bench ran past its 20 minutes at tt in a whole sign-off run.** In scratch runs of
+the chain deck on the extracted blocks, the 20 ns run took 13.6 minutes at tt with six other runs on the machine (seed 1), 14.0
 with seed 2 and 12.5 with no tank noise, so nothing hung: eight parallel runs pushed the
 nominal tt run and sample 1 past the limit. Each time point cost about 18 ms, half of it in the
 default sparse solver's factorisation. A 1 ps step limit in place of 0.5 ps moved the output
@@ -269,14 +269,15 @@ and was dropped. Fix: KLU in every transient deck (the same time points and resu
 1e-7 V over 2 ns at tt, at half the time; .noise keeps the default solver), and the tank noise
 only over the first 3 ns, where it seeds the start-up (t_on at tt was 4.76 ns with noise and
 without), as seeded PWL points: its breakpoints had cost 12 % more time points. The chain bench now
-takes 6.4 CPU-minutes at tt (1.6 for the trim runs), and a whole `make check` 17.3 minutes on
-8 cores and 113 CPU-minutes.
+takes 6.4 CPU-minutes at tt with three other runs going (1.6 for the trim runs) and 6.3 alone
+(`make chain`), and a whole `make check` 17.3 minutes on 8 cores and 113 CPU-minutes.
 
-**The disabled VCC current read 10.8 to 12.5 uA after EN fell.** The off bench read it at
-35-40 ns, where the diodes of vbb and vamp still recharge their bypass capacitors: a diode
+**The disabled VCC current read 10.8 to 12.5 uA after EN fell** (extracted, the previous
+sign-off run). The off bench read it at 35-40 ns, where the diodes of vbb and vamp still recharge their bypass capacitors: a diode
 charging a capacitor gives a current that falls as 1/t, 3 to 5 uA over the static current at
-40 ns and 0.3 to 0.7 uA at 190 ns (ff_cold, ss_hot). The static current with EN low is 7.5 to
-8.8 uA (float and no-logic states), of which about 5 uA is the pass-gate string that keeps the
+40 ns and 0.3 to 0.7 uA at 190 ns (ff_cold, ss_hot; scratch runs of the fall state to
+200 ns on the extracted blocks). The static current with EN low is 7.5 to
+8.8 uA (float and no-logic states, extracted, the sign-off run named in the README), of which about 5 uA is the pass-gate string that keeps the
 helpers biased. Fix: the fall state runs to 200 ns and reads 180-200 ns.
 
 **Extraction renames devices.** Magic numbers the devices of a cell that labels none, so the
