@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := bias osc buf amp dbl
 JOBS ?= $(shell nproc)
 
-.PHONY: chain check test layout signoff budget crossed trap clean
+.PHONY: chain check test layout signoff budget crossed trap codes phase_noise plots clean
 
 # whole chain at typical, on the drawn blocks
 chain: layout
@@ -44,6 +44,23 @@ trap: layout
 		AUTODBL_TRAP_SCALE=$$scale signoff sim signoff/autodbl.toml chain --corner tt --samples 0 \
 			--out build/trap/$$scale || exit 1; \
 	done
+
+# every trim code at every corner, the chain bench with the code forced, outside CI
+CORNERS := tt ss_cold ss_hot ff_cold
+codes: layout
+	for corner in $(CORNERS); do for code in 0 1 2 3; do \
+		echo "AUTODBL_CODE=$$code signoff sim signoff/autodbl.toml chain --corner $$corner --samples 0 -j 1 --out build/codes/$$corner-$$code > build/codes/$$corner-$$code.log 2>&1"; \
+	done; done | (mkdir -p build/codes && xargs -P $(JOBS) -I{} sh -c '{}'); \
+	grep -h "^chain " build/codes/*.log
+
+# the output's phase noise from 100 kHz to 100 MHz, from the model bench at every corner, outside CI
+phase_noise: layout
+	signoff sim signoff/autodbl.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/pn -j $(JOBS)
+	$(PYTHON) model/phase_noise.py $(CORNERS:%=build/pn/spec/model/%)
+
+# the datasheet's plots, from the outputs of make check, make codes, make phase_noise and make layout
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build tests/cases/*.txt tests/cases/*.dat

@@ -34,6 +34,9 @@ HOLD_FROM = 5e-9
 SETTLE_DB = 0.1
 # the trap route's length over its drawn value, for the make target that checks its tolerance
 TRAP_SCALE = float(os.environ.get("AUTODBL_TRAP_SCALE", "1"))
+# a code to run in place of the one nearest 61 GHz, for the make target that
+# records every code at every corner (the datasheet's trim table)
+FORCED_CODE = os.environ.get("AUTODBL_CODE")
 LINE_TOLERANCE = 0.02
 
 BIAS_LINES = {
@@ -204,7 +207,9 @@ let vdrive = (v(xdut.xdbl.bp) - v(xdut.xdbl.bn)) / 2
 let vampin = (v(xdut.xfront.ampinp) - v(xdut.xfront.ampinn)) / 2
 let vcol = (v(xdut.xfront.colp) - v(xdut.xfront.coln)) / 2
 let pdc = -v(vcc) * i(vcc) - v(vlogic) * i(vlog)
-wrdata chain.txt v(rfout) vosc v(en) vcm pdc vdrive vampin vcol {lines}
+let ivcc = -i(vcc)
+let ivlogic = -i(vlog)
+wrdata chain.txt v(rfout) vosc v(en) vcm pdc vdrive vampin vcol ivcc ivlogic {lines}
 * device stress over the whole run, EN low and the enable edge included
 {chr(10).join(devices.peak_lines(npn, mos))}
 .endc
@@ -243,7 +248,9 @@ def main():
     front_circuit = SOURCES + trim_levels(0) + FRONT + "ven en_src 0 {vlogic}\n"
     front_npn, front_mos = listing(folder, transient, front_circuit)
     frequencies, trim_peaks, tail_headroom = trim_search(folder, transient, front_npn, front_mos)
-    code = spectrum.nearest_code(frequencies, TARGET_GHZ)
+    code = spectrum.nearest_code(frequencies, TARGET_GHZ) if FORCED_CODE is None else int(FORCED_CODE)
+    if code not in CODES:
+        raise BenchError(f"AUTODBL_CODE={FORCED_CODE} is not a trim code")
 
     chain_circuit = SOURCES + trim_levels(code) + "xdut vcc vlogic 0 iref en trim1 trim0 rfout autodbl\nven en_src 0 0\nrload rfout 0 50\n"
     npn, mos = listing(folder, transient, chain_circuit)
@@ -254,10 +261,10 @@ def main():
     sigma = coil_noise(folder, includes, f_osc) * math.sqrt(1 / (2 * NOISE_STEP)) / shaping
     output = chain_run(folder, transient, code, npn, mos, sigma)
 
-    names = ["v(rfout)", "vosc", "v(en)", "vcm", "pdc", "vdrive", "vampin", "vcol"]
+    names = ["v(rfout)", "vosc", "v(en)", "vcm", "pdc", "vdrive", "vampin", "vcol", "ivcc", "ivlogic"]
     line_names = [f"v({net})" for net in BIAS_LINES.values()]
     time, records = spectrum.read_waveform(folder / "chain.txt", names + line_names)
-    rfout, vosc, enable, vcm, pdc, vdrive, vampin, vcol = records[:len(names)]
+    rfout, vosc, enable, vcm, pdc, vdrive, vampin, vcol, ivcc, ivlogic = records[:len(names)]
     lines = dict(zip(BIAS_LINES, records[len(names):]))
 
     last = spectrum.spectrum(time, rfout, vosc, CHAIN_STOP, periods=int(WINDOW * frequencies[code] / 2 * 1e9))
@@ -268,6 +275,8 @@ def main():
     middle = spectrum.spectrum(time, rfout, vosc, DRIFT_FROM + WINDOW, periods=periods)
     grid, power = spectrum.uniform(time, pdc, start, CHAIN_STOP, 0.05e-12)
     p_dc = float(power.mean())
+    supply_ma = {name: 1e3 * float(spectrum.uniform(time, record, start, CHAIN_STOP, 0.05e-12)[1].mean())
+                 for name, record in (("i_vcc_ma", ivcc), ("i_vlogic_ma", ivlogic))}
     settle_db = abs(last["p_out_dbm"] - earlier["p_out_dbm"])
 
     edge = spectrum.edge_time(time, enable, 0.5 * float(enable[-1]))
@@ -305,6 +314,8 @@ def main():
     else:
         print(f"t_on not read: the output still moves {settle_db:.3f} dB over the last {2 * WINDOW * 1e9:g} ns")
     print(f"p_dc_mw = {p_dc * 1e3:.2f}")
+    for name, value in supply_ma.items():
+        print(f"{name} = {value:.3f}")
     print(f"efficiency_pct = {100 * p_out_watts / p_dc:.3f}")
     print(f"cm2f_mv = {cm2f * 1e3:.2f}")
     print(f"osc_hold_db = {osc_hold_db:.3f}")

@@ -45,8 +45,9 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
      - A small tank and a 2 x 4 core give -91 to -95 dBc/Hz.
      - blocks pn_10m
      - Tank near 35 ohm a side, 2 x 6 core at 12 mA, budget from swing, reactance and Q.
-     - ``model/budget.py`` gives -100.4 dBc/Hz. The model bench that judges ``pn_10m`` is not
-       built yet (pending).
+     - ``model/budget.py`` gives -100.4 dBc/Hz. The ``model`` bench prints the tank's loaded Q,
+       power and swing at every corner and judges row ``pn_10m`` at ss_hot: -112.8 dBc/Hz,
+       Q_L 13.4, tank -5.3 dBm at 0.62 V (Leeson-type estimate on .noise).
    * - R5
      - A cell's 4.9 ns thermal time constant makes short windows read low.
      - costs margin, CI time
@@ -68,7 +69,10 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
      - The saturated amplifier's tail puts 61 GHz common mode on the doubler bases.
      - costs margin
      - A trap on the amplifier outputs, broadband since F5.
-     - ``chain`` prints cm2f_mv, row ``cm2f`` (at most 20 mV).
+     - ``chain`` prints cm2f_mv, row ``cm2f`` (at most 20 mV). The ``model`` bench carries
+       the path: the doubler is driven by the amplifier in the chain, and the model meets
+       the transistors within 0.2 dB (row ``model_agreement``). Driven from 50 ohm, without
+       the amplifier's common mode, the doubler gave 1.2 dB less at tt.
    * - R9
      - A 1 ns rectangular record reads a spur half a bin off 3.9 dB low.
      - blocks spur rows

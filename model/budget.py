@@ -2,8 +2,13 @@
 """Power, current and phase-noise budget of the autodbl chain at typical, block by block."""
 
 import math
+import sys
+from pathlib import Path
 
-BOLTZMANN = 1.380649e-23
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model.chain_model import leeson  # noqa: E402
+
 LOAD = 50.0
 
 # oscillator
@@ -55,13 +60,6 @@ def doubler():
     return second, direct
 
 
-def leeson(tank_power, temperature, noise_factor_db, q, f0, offset):
-    """L(offset) = 2 F k T / P (1 + (f0 / (2 Q offset))^2), in dBc/Hz."""
-    factor = 10 ** (noise_factor_db / 10)
-    floor = 2 * factor * BOLTZMANN * temperature / tank_power
-    return 10 * math.log10(floor * (1 + (f0 / (2 * q * offset)) ** 2))
-
-
 def budget():
     differential = 2 * BASE_SWING
     tank_power = differential ** 2 / (2 * LOADED_Q * 2 * TANK_REACTANCE)
@@ -72,7 +70,7 @@ def budget():
     out_power = node_power * 10 ** (-MATCH_LOSS_DB / 10)
     currents = dict(CURRENTS, dbl=direct)
     dc_power = VCC * sum(currents.values())
-    oscillator_noise = leeson(tank_power, HOT, NOISE_FACTOR_DB, LOADED_Q, F_OSC, OFFSET)
+    oscillator_noise = leeson(tank_power, 10 ** (NOISE_FACTOR_DB / 10), HOT, LOADED_Q, F_OSC, OFFSET)
     return {
         "tank_power_dbm": dbm(tank_power),
         "collector_swing_v": COLLECTOR_SWING,

@@ -26,8 +26,11 @@ signoff/autodbl.toml`, build/signoff/autodbl), on the **extracted** netlists of 
 blocks, with coils and lines as lumped models. The chain figures come from the `chain` bench: a
 trim search on the front end (four 1.2 ns runs), then one 20 ns run of the whole chain from EN
 low at the code nearest 61 GHz, output figures from its last 2 ns and stress over the whole run.
-A figure in bold misses its limit and stands in `signoff/pending`. The datasheet is not written
-yet; this table is the project's record of results until then.
+The model figures come from the `model` bench (the power and noise model on the extracted
+blocks); its phase noise is a Leeson-type estimate on .noise. A figure in bold misses its limit
+and stands in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every figure with its
+minimum, typical and maximum, its source and run, with the trim table, supply currents, area
+and plots.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -62,21 +65,29 @@ yet; this table is the project's record of results until then.
 | VCC current, EN floating (uA), off | <= 10 | 8.07 | 7.55 | 7.49 | 8.76 |
 | VLOGIC current with EN low (uA), off | <= 10 | 6.20 | 5.04 | 4.99 | 7.78 |
 | peak sg13_lv voltage while disabled (V), off | <= 1.32 | 1.199 | 1.182 | 1.167 | 1.317 |
+| phase noise at 10 MHz offset (dBc/Hz), model | <= -95 at ss_hot | -115.2 | -115.3 | -112.8 | -116.6 |
+| model against transistors, output power (dB), model | <= 1.5 | 0.16 | 0.16 | 0.11 | 0.16 |
+| output power from the model (dBm), model | >= -6 at ss_hot | +0.05 | -5.04 | -3.82 | +4.25 |
+| tank loaded Q, model | | 13.1 | 13.8 | 13.4 | 12.5 |
+| tank power (dBm), model | | -3.6 | -4.3 | -5.3 | -3.2 |
 
 In the 8 mismatch samples at tt the worst 30 GHz spur is -47.5 dBc and the worst 90 GHz spur
--47.4 dBc. The planted circuit fault (`tests/faults/vdbl_divider_length.patch`) was caught by
-row dbl_peak_cell, and the planted layout fault of the buffer (`tests/faults/buf_layout.patch`)
-by LVS. Each block's own configuration passed DRC, LVS and its row at tt, ss_hot and ff_cold
-(SIGNOFF PASS for bias, osc, buf, amp and dbl).
+-47.4 dBc. The planted circuit faults were caught: `tests/faults/vdbl_divider_length.patch` by
+row dbl_peak_cell, and `tests/faults/feed_coil_decimal.patch` (the match's feed coil at 6.5 pH
+in place of 65 pH) by row model_p_out, the model's output power at ss_hot falling to
+-32.8 dBm (a scratch run of the model bench on the patched copy). LVS caught the planted
+layout fault of the buffer (`tests/faults/buf_layout.patch`). Each block's own configuration
+passed DRC, LVS and its row at tt, ss_hot and ff_cold (SIGNOFF PASS for bias, osc, buf, amp
+and dbl).
 
 Open, with what was tried, in `signoff/pending`: t_on at ff_cold, where the carrier keeps
 rising about 2 dB from 3 to 20 ns as the amplifier's tails and the doubler's cells warm; vdbl,
-which settles within 2 % by 1.4 to 2.2 ns (vtail, vbb and vamp by 0.64 to 1.23 ns, over 1 ns at the slow corners); the
-2f common mode on the doubler bases through the drawn 50 um routes; and the phase noise and the
-model's agreement, whose model bench is not built yet. The output power at the slow corners
-(-4.9 and -3.7 dBm) meets the -6 dBm limit but not the -3 dBm margin that the architecture
-budgets on the schematic. The crossed corners (`make crossed`) and the trap's tolerance
-(`make trap`) are recorded in `doc/design_notes.md`.
+which settles within 2 % by 1.4 to 2.2 ns (vtail, vbb and vamp by 0.64 to 1.23 ns, over 1 ns at
+the slow corners); and the 2f common mode on the doubler bases through the drawn 50 um routes.
+Each has had three recorded attempts. The output power at the slow corners (-4.9 and -3.7 dBm)
+meets the -6 dBm limit but not the -3 dBm margin that the architecture budgets on the
+schematic. The model meets the transistors within 0.2 dB at every corner. The crossed corners
+(`make crossed`) and the trap's tolerance (`make trap`) are recorded in `doc/design_notes.md`.
 
 ## Set-up
 
@@ -96,8 +107,11 @@ its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss
 open list in `signoff/pending`, which `make check` prints at the end.
 
 Other targets: `make layout` (the five GDS files under `build/gds`), `make budget` (the hand
-budget below), `make crossed` (each block's bench at six crossed corners, outside CI),
-`make trap` (the chain at tt with the trap route 0.7 and 1.4 times as long, outside CI).
+budget below), and, outside CI: `make crossed` (each block's bench at six crossed corners),
+`make trap` (the chain at tt with the trap route 0.7 and 1.4 times as long), `make codes` (the
+chain at every trim code and corner, for the datasheet's trim table), `make phase_noise` (the
+model's phase noise from 100 kHz to 100 MHz at every corner) and `make plots` (the datasheet's
+plots from the outputs of `make check` and `make codes`; it needs matplotlib).
 
 ## Pins
 
@@ -163,17 +177,21 @@ CPU time of each bench at one corner: user time of `signoff sim signoff/autodbl.
 | chain | trim search (four 1.2 ns front-end runs, 1.6 min), then the 20 ns chain run (4.5 min) on the extracted blocks | 6.4 min at tt |
 | off | the chain disabled three ways: EN falling at 3 ns (to 200 ns), VLOGIC at 0 V, EN floating | 2.2 min at ss_hot, 2.7 min at ff_cold |
 | op | IREF headroom at 90 and 110 uA, enabled and disabled, and the operating point | 0.6 min at tt |
+| model | trim search (four 1.2 ns front-end runs), four 1.5 ns runs of the whole chain with its bases driven, AC and .noise runs of the tank and the chain, then a 5 ns free-running run of the whole chain | 4.8 min at ss_hot to 6.7 min at ff_cold (wall time, four runs at a time) |
 | dbl_drive, ref_pm, amp_sp, dbl_bias | doubler drive sweep, line driver step, amplifier S-parameters, doubler quiescent shift | under 1 min each (wall time of their folders in the sign-off run) |
 
 A whole `signoff run` of every configuration (the chain at four corners and in eight mismatch
-samples, every other bench at four corners, the planted fault's reruns, and the five blocks'
-DRC, LVS, extraction and benches) took 17.3 minutes on 8 cores and 113 CPU-minutes in that
-`make check`, unit tests included. The chain bench is over the 6 CPU-minutes aimed at by about
+samples, every other bench at four corners, the planted faults' reruns, and the five blocks'
+DRC, LVS, extraction and benches) took 24.0 minutes on 8 cores and 137.5 CPU-minutes in that
+`make check`, unit tests included; four chain runs of `make codes` shared the machine for its
+first ten minutes. The chain bench is over the 6 CPU-minutes aimed at by about
 0.4 minutes. The transient decks use ngspice's KLU solver, which halves a chain
 run against the default solver with the same time points; `.noise` keeps the default solver.
 
 ## Documents
 
+- `doc/datasheet.md`: every figure with its minimum, typical and maximum over the corners, its
+  source and run; phase noise, the trim table, supply currents, area and plots.
 - `doc/design_review.rst`: the findings of the design review and the run that covers each.
 - `doc/design_notes.md`: each design failure met so far, with its cause and fix, the crossed
   corners and the trap's tolerance.

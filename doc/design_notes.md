@@ -213,6 +213,12 @@ through 33 ohm, bypassed, so the collectors sit about 0.3 V lower at full drive;
 time constant near 10 ns, and class C turns that into about 0.3 dB. Fix, in part: 8 ohm of rsil
 under each emitter, which takes a third off the sensitivity to vdbl and to temperature.
 
+**The layout script draws the coupling capacitors at their own size only.** Tried as a planted
+fault, coupling capacitors of 25 x 2.5 um came out of `layout/dbl.py` with both plates on one
+net (the extraction shows a capacitor from inp to inp), so each base sat on its input. LVS
+flags that in a whole run. Not mended: the script is written for the committed 25 x 25 um, and
+the planted model fault is now the feed coil's value.
+
 ## Chain
 
 **The chain bench took 16 CPU-minutes.** The tank noise changed every 0.25 ps and forced a
@@ -287,6 +293,40 @@ the internal nets that benches read (tail emitters, the doubler's emitters).
 **The oscillator bench did not finish on the extracted blocks.** Its loop over codes with the
 bias switched off and on ran past 30 minutes. Fix: the chain's trim runs report the tails'
 least VCE while oscillating, the chain covers every MOS device, and the bench is gone.
+
+## Model
+
+These figures come from `signoff sim signoff/autodbl.toml model` on the extracted blocks, at the
+corner named, in scratch run folders.
+
+**The doubler driven from 50 ohm gave 1.2 dB too little.** The first model took the doubler's
+2f current from a drive sweep of the doubler alone, fed from 50 ohm generators, and the match
+from an AC transimpedance. At tt it gave -0.98 dBm against +0.22 dBm from the transistors. The
+generators left 26 to 56 mV of 2f common mode on the doubler bases, nearly opposite to the
+drive squared (-166 to -174 degrees), where the amplifier and its trap leave 23 to 34 mV at
+-74 to -79 degrees. The doubler's 2f current follows that common mode as much as the drive.
+The match's transimpedance under drive was also 36.8 ohm, against 43.6 ohm from AC at the
+operating point. Fix: the doubler is driven by the amplifier, and Z_T is V_out / I2 from the
+same runs.
+
+**A sine at the oscillator's collectors gave 3 to 5 % too much drive.** The second model drove
+the buffer from 30 ohm at the collectors with a pure sine. The model then read 0.4 to 1.1 dB
+over the transistors (1.07 dB at ff_cold, drive 0.336 V against 0.324 V in the chain). The
+core's collectors also carry 0.10 to 0.14 V of 2f common mode and 8 to 36 mV of 3f, and the
+buffer and amplifier pass them on. With those added to the source the error fell to 0.13 to
+0.57 dB. Fix: the model drives the bases of the whole chain of `circuits/autodbl.spice`, so
+every stage sees its real load, source and harmonics and the bench keeps no copy of the
+netlist. The error is now 0.11 to 0.16 dB at every corner.
+
+**The loaded Q came out above the coils' own Q.** Referred to the coils' conductance alone
+(1.23 to 1.29 mS), Q_L was 16 to 17.5, above the stated 15, because the trim network and the
+capacitors add 0.26 to 0.49 mS of loss that the model had counted in the core. Fix: the tank's
+loss is Re(Y) across the bases with the tails held off, and Q_L is 12.5 to 13.8. The phase
+noise does not move, since L depends only on the noise current, the swing and dB/df, and F
+falls as Q_L does.
+
+**rppd and rsil in .noise.** Before the model relied on them, a .noise run of one rppd
+(1284 ohm) and one rsil (233 ohm) alone at 30 GHz gave 4kTR to three digits at tt.
 
 ## Benches
 
