@@ -63,7 +63,7 @@ def echoed(output, name):
 
 
 def sweep(folder, name, includes, circuit, levels, saves, stop):
-    """One transient per level of source_amp, each written to NAME_LEVEL.txt."""
+    """One transient per level of source_amp, the k-th written to NAMEk.txt."""
     runs = "\n".join(f"""alterparam source_amp = {level}
 reset
 save {saves}

@@ -74,11 +74,10 @@ and plots.
 In the 8 mismatch samples at tt the worst 30 GHz spur is -47.5 dBc and the worst 90 GHz spur
 -47.4 dBc. The planted circuit faults were caught: `tests/faults/vdbl_divider_length.patch` by
 row dbl_peak_cell, and `tests/faults/feed_coil_decimal.patch` (the match's feed coil at 6.5 pH
-in place of 65 pH) by row model_p_out, the model's output power at ss_hot falling to
--32.8 dBm (a scratch run of the model bench on the patched copy). LVS caught the planted
-layout fault of the buffer (`tests/faults/buf_layout.patch`). Each block's own configuration
-passed DRC, LVS and its row at tt, ss_hot and ff_cold (SIGNOFF PASS for bias, osc, buf, amp
-and dbl).
+in place of 65 pH) by row model_p_out, where the sign-off run's rerun of the model bench on the
+patched copy gave -32.8 dBm at ss_hot. LVS caught the planted layout fault of the buffer
+(`tests/faults/buf_layout.patch`). Each block's own configuration passed DRC, LVS and its row
+at tt, ss_hot and ff_cold (SIGNOFF PASS for bias, osc, buf, amp and dbl).
 
 Open, with what was tried, in `signoff/pending`: t_on at ff_cold, where the carrier keeps
 rising about 2 dB from 3 to 20 ns as the amplifier's tails and the doubler's cells warm; vdbl,
