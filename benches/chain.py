@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from spice import TRANSIENT, BenchError, chain_includes, environment, listing, simulate  # noqa: E402
+from spice import TRANSIENT, BenchError, chain_includes, echoed, environment, listing, simulate  # noqa: E402
 
 from measure import devices, spectrum  # noqa: E402
 
@@ -115,9 +115,7 @@ echo coilimpedance $&magnitude
 .end
 """
     impedance = simulate(folder, "coil_impedance", ac)
-    density = float(next(line.split()[1] for line in output.splitlines() if line.startswith("coilnoise")))
-    magnitude = float(next(line.split()[1] for line in impedance.splitlines() if line.startswith("coilimpedance")))
-    return density / magnitude
+    return echoed(output, "coilnoise", 1)[0] / echoed(impedance, "coilimpedance", 1)[0]
 
 
 def trim_search(folder, includes, npn, mos):
@@ -273,10 +271,8 @@ def main():
     start = CHAIN_STOP - periods / f_osc
     earlier = spectrum.spectrum(time, rfout, vosc, CHAIN_STOP - WINDOW, periods=periods)
     middle = spectrum.spectrum(time, rfout, vosc, DRIFT_FROM + WINDOW, periods=periods)
-    grid, power = spectrum.uniform(time, pdc, start, CHAIN_STOP, 0.05e-12)
-    p_dc = float(power.mean())
-    supply_ma = {name: 1e3 * float(spectrum.uniform(time, record, start, CHAIN_STOP, 0.05e-12)[1].mean())
-                 for name, record in (("i_vcc_ma", ivcc), ("i_vlogic_ma", ivlogic))}
+    p_dc, i_vcc, i_vlogic = (float(spectrum.uniform(time, record, start, CHAIN_STOP, 0.05e-12)[1].mean())
+                             for record in (pdc, ivcc, ivlogic))
     settle_db = abs(last["p_out_dbm"] - earlier["p_out_dbm"])
 
     edge = spectrum.edge_time(time, enable, 0.5 * float(enable[-1]))
@@ -314,8 +310,8 @@ def main():
     else:
         print(f"t_on not read: the output still moves {settle_db:.3f} dB over the last {2 * WINDOW * 1e9:g} ns")
     print(f"p_dc_mw = {p_dc * 1e3:.2f}")
-    for name, value in supply_ma.items():
-        print(f"{name} = {value:.3f}")
+    print(f"i_vcc_ma = {i_vcc * 1e3:.3f}")
+    print(f"i_vlogic_ma = {i_vlogic * 1e3:.3f}")
     print(f"efficiency_pct = {100 * p_out_watts / p_dc:.3f}")
     print(f"cm2f_mv = {cm2f * 1e3:.2f}")
     print(f"osc_hold_db = {osc_hold_db:.3f}")

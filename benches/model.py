@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from chain import FRONT, SOURCES, TARGET_GHZ, trim_levels, trim_search  # noqa: E402
-from spice import TRANSIENT, BenchError, chain_includes, environment, listing, simulate  # noqa: E402
+from spice import TRANSIENT, BenchError, chain_includes, echoed, environment, listing, simulate  # noqa: E402
 
 from measure import spectrum  # noqa: E402
 from model import chain_model  # noqa: E402
@@ -50,16 +50,6 @@ def temperature(header):
     if not match:
         raise BenchError("the header sets no .temp")
     return float(match.group(1)) + 273.15
-
-
-def echoed(output, name):
-    values = [line.split()[1:] for line in output.splitlines() if line.startswith(f"{name} ")]
-    if len(values) != 1:
-        raise BenchError(f"{name}: {len(values)} lines in the log, one expected")
-    try:
-        return [float(value) for value in values[0]]
-    except ValueError as error:
-        raise BenchError(f"{name}: not understood ({error})") from error
 
 
 def sweep(folder, name, includes, circuit, levels, saves, stop):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from spice import TRANSIENT, BenchError, chain_includes, environment, listing, simulate  # noqa: E402
+from spice import TRANSIENT, BenchError, chain_includes, echoed, environment, listing, simulate  # noqa: E402
 
 from measure import devices, spectrum  # noqa: E402
 
@@ -58,13 +58,7 @@ echo supply {name} $&i_vcc $&i_vlogic
 .end
 """
     output = simulate(folder, name, text)
-    supply = [line.split() for line in output.splitlines() if line.startswith(f"supply {name} ")]
-    if len(supply) != 1 or len(supply[0]) != 4:
-        raise BenchError(f"{name}: no supply current in the log")
-    try:
-        currents = [abs(float(value)) * 1e6 for value in supply[0][2:]]
-    except ValueError as error:
-        raise BenchError(f"{name}: supply current not understood ({error})") from error
+    currents = [abs(value) * 1e6 for value in echoed(output, f"supply {name}", 2)]
     return currents, devices.read_peaks(output)
 
 

@@ -57,6 +57,20 @@ def simulate(folder, name, text):
     return output
 
 
+def echoed(output, name, count=None):
+    """The numbers that one `echo NAME ...` line of the log carries, and only one such line."""
+    lines = [line.split()[len(name.split()):] for line in output.splitlines() if line.startswith(f"{name} ")]
+    if len(lines) != 1:
+        raise BenchError(f"{name}: {len(lines)} lines in the log, one expected")
+    try:
+        values = [float(value) for value in lines[0]]
+    except ValueError as error:
+        raise BenchError(f"{name}: not understood ({error})") from error
+    if count is not None and len(values) != count:
+        raise BenchError(f"{name}: {len(values)} values, {count} expected")
+    return values
+
+
 def listing(folder, includes, circuit, name="listing"):
     text = f"autodbl device listing\n{includes}\n{circuit}\n.control\nop\nlisting e\n.endc\n.end\n"
     return devices.parse_listing(simulate(folder, name, text))

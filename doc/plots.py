@@ -89,11 +89,10 @@ def start_up(time, records):
         axis.set_ylabel(label, fontsize=8)
         axis.grid(alpha=0.3)
     axes[0].set_ylim(-30, 5)
-    period = 1 / f_osc
-    count = int((CHAIN_STOP - edge) / period)
-    _, power = spectrum.uniform(time, records["pdc"], edge, edge + count * period, period / 64)
-    means = power[:-1].reshape(count, 64).mean(axis=1)
-    axes[3].plot((np.arange(count) + 0.5) * period * 1e9, means * 1e3, "k-", linewidth=0.9)
+    grid, power = spectrum.period_average(time, records["pdc"], 1 / f_osc, 0.1e-12)
+    # the sliding window is whole from half a period in from the record's end
+    after = (grid >= edge) & (grid <= CHAIN_STOP - 0.5 / f_osc)
+    axes[3].plot((grid[after] - edge) * 1e9, power[after] * 1e3, "k-", linewidth=0.9)
     axes[3].set_ylabel("supply power (mW),\nperiod average", fontsize=8)
     axes[3].set_xlabel("time after the EN edge (ns)")
     axes[3].grid(alpha=0.3)
