@@ -71,8 +71,9 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
      - A trap on the amplifier outputs, broadband since F5.
      - ``chain`` prints cm2f_mv, row ``cm2f`` (at most 20 mV). The ``model`` bench carries
        the path: the doubler is driven by the amplifier in the chain, and the model meets
-       the transistors within 0.2 dB (row ``model_agreement``). Driven from 50 ohm, without
-       the amplifier's common mode, the doubler gave 1.2 dB less at tt.
+       the transistors within 0.2 dB (row ``model_agreement``). Driven from 50 ohm
+       generators, which leave their own 2f common mode against the carrier, the doubler gave
+       1.2 dB less at tt (a scratch model run, extracted; ``doc/design_notes.md``, Model).
    * - R9
      - A 1 ns rectangular record reads a spur half a bin off 3.9 dB low.
      - blocks spur rows
