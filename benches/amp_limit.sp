@@ -7,7 +7,7 @@ Amplifier limiting: doubler drive for a 2:1 step of the buffer input
 vcc vcc 0 {vdd}
 vccref vccref 0 {vdd}
 vlog vlogic 0 {vlogic}
-xiref vccref iref 0 iref_source
+xiref vccref iref 0 iref_source iset={iref}
 ven en_src 0 {vlogic}
 ren en_src en 1k
 xbias vcc vlogic 0 iref en vtail vbb vamp vcas vdbl ven bias

@@ -8,7 +8,7 @@ vsense vcc vcc_amp 0
 
 * bias block, fed as in the chain
 vlog vlogic 0 {vlogic}
-xiref vccref iref 0 iref_source
+xiref vccref iref 0 iref_source iset={iref}
 ven en_src 0 {vlogic}
 ren en_src en 1k
 xbias vcc vlogic 0 iref en vtail vbb vamp vcas vdbl ven bias

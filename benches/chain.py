@@ -67,7 +67,7 @@ SOURCES = """
 vcc vcc 0 {vdd}
 vccref vccref 0 {vdd}
 vlog vlogic 0 {vlogic}
-xiref vccref iref 0 iref_source
+xiref vccref iref 0 iref_source iset={iref}
 ren en_src en 1k
 cen en 0 20f
 rtrim1 trim1_src trim1 1k

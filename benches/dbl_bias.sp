@@ -12,7 +12,7 @@ xdbl vcc 0 vdbl inp inn col rfout vfeed dbl
 * vdbl from the bias block, which is fed as in the chain
 vccref vccref 0 {vdd}
 vlog vlogic 0 {vlogic}
-xiref vccref iref 0 iref_source
+xiref vccref iref 0 iref_source iset={iref}
 ven en_src 0 {vlogic}
 ren en_src en 1k
 xbias vcc vlogic 0 iref en vtail vbb vamp vcas vdbl ven bias

@@ -13,7 +13,7 @@ xfeed feedtop col 0 coil l=65p q=15 f0=60g
 
 * vdbl from the bias block, which is fed as in the chain
 vlog vlogic 0 {vlogic}
-xiref vccref iref 0 iref_source
+xiref vccref iref 0 iref_source iset={iref}
 ven en_src 0 {vlogic}
 ren en_src en 1k
 xbias vcc vlogic 0 iref en vtail vbb vamp vcas vdbl ven bias

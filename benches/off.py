@@ -24,7 +24,7 @@ AVERAGE_FROM = 180e-9
 SUPPLIES = """
 vcc vcc 0 {vdd}
 vccref vccref 0 {vdd}
-xiref vccref iref 0 iref_source
+xiref vccref iref 0 iref_source iset={iref}
 xdut vcc vlogic 0 iref en trim1 trim0 rfout autodbl
 rload rfout 0 50
 rtrim1 trim1_src trim1 1k

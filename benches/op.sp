@@ -4,7 +4,7 @@ autodbl operating point: bias lines, tail VCE and the IREF pin's headroom
 .include benches/iref_source.spice
 * KLU in place of the sparse solver: the same time points in half the time
 .option klu
-.param enable=1 iset=100u
+.param enable=1 iset={iref}
 
 vcc vcc 0 {vdd}
 vccref vccref 0 {vdd}
@@ -21,10 +21,27 @@ rload rfout 0 50
 
 .control
 set num_threads=1
+* made before any analysis, so that it lives in the const plot
+let headroom = vector(4)
+
+* operating point at the corner's IREF, enabled
+op
+let vtail_v = v(xdut.xfront.vtail)
+let vbb_v = v(xdut.xfront.vbb)
+let vamp_v = v(xdut.xfront.vamp)
+let vcas_v = v(xdut.xfront.vcas)
+let vdbl_v = v(xdut.vdbl)
+let iref_v = v(iref)
+let osc_tail_vce_v = min(v(xdut.xfront.xosc.emitp) - v(xdut.xfront.xosc.etp1), v(xdut.xfront.xosc.emitn) - v(xdut.xfront.xosc.etn1))
+let buf_tail_vce_v = min(v(xdut.xfront.xbuf.ctp1) - v(xdut.xfront.xbuf.etp1), v(xdut.xfront.xbuf.ctn1) - v(xdut.xfront.xbuf.etn1))
+let amp_tail_vce_v = v(xdut.xfront.xamp.tail) - v(xdut.xfront.xamp.etail1)
+let tail_vce_min_v = min(osc_tail_vce_v, min(buf_tail_vce_v, amp_tail_vce_v))
+let i_vcc_ma = -i(vcc) * 1e3
+print vtail_v vbb_v vamp_v vcas_v vdbl_v iref_v
+print osc_tail_vce_v buf_tail_vce_v amp_tail_vce_v tail_vce_min_v i_vcc_ma
 
 * headroom of the pin for 90 and 110 uA, enabled and disabled; each state is
 * a short transient, since a failed operating point would pass for one unseen
-let headroom = vector(4)
 alterparam enable = 1
 alterparam iset = 90u
 reset
@@ -68,23 +85,5 @@ echo "headroom_en0_110ua_v = $&headroom_en0_110ua_v"
 let iref_headroom_v = vecmin(headroom)
 echo "iref_headroom_v = $&iref_headroom_v"
 
-* operating point at 100 uA, enabled
-alterparam enable = 1
-alterparam iset = 100u
-reset
-op
-let vtail_v = v(xdut.xfront.vtail)
-let vbb_v = v(xdut.xfront.vbb)
-let vamp_v = v(xdut.xfront.vamp)
-let vcas_v = v(xdut.xfront.vcas)
-let vdbl_v = v(xdut.vdbl)
-let iref_v = v(iref)
-let osc_tail_vce_v = min(v(xdut.xfront.xosc.emitp) - v(xdut.xfront.xosc.etp1), v(xdut.xfront.xosc.emitn) - v(xdut.xfront.xosc.etn1))
-let buf_tail_vce_v = min(v(xdut.xfront.xbuf.ctp1) - v(xdut.xfront.xbuf.etp1), v(xdut.xfront.xbuf.ctn1) - v(xdut.xfront.xbuf.etn1))
-let amp_tail_vce_v = v(xdut.xfront.xamp.tail) - v(xdut.xfront.xamp.etail1)
-let tail_vce_min_v = min(osc_tail_vce_v, min(buf_tail_vce_v, amp_tail_vce_v))
-let i_vcc_ma = -i(vcc) * 1e3
-print vtail_v vbb_v vamp_v vcas_v vdbl_v iref_v
-print osc_tail_vce_v buf_tail_vce_v amp_tail_vce_v tail_vce_min_v i_vcc_ma
 .endc
 .end

@@ -11,7 +11,7 @@ vvccref vccref 0 {vdd}
 vvlogic vlogic 0 {vlogic}
 
 * bias from the bias block's schematic, fed as in the chain
-xiref vccref iref 0 iref_source
+xiref vccref iref 0 iref_source iset={iref}
 ven en_src 0 {vlogic}
 ren en_src en 1k
 xbias vcc vlogic 0 iref en vtail vbb vamp vcas vdbl ven bias

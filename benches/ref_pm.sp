@@ -7,7 +7,7 @@ Line driver stability: pin-to-line transfer with the chain enabled
 vcc vcc 0 {vdd}
 vccref vccref 0 {vdd}
 vlog vlogic 0 {vlogic}
-xiref vccref iref 0 iref_source
+xiref vccref iref 0 iref_source iset={iref}
 ven en_src 0 {vlogic}
 ren en_src en 1k
 vtrim1 trim1_src 0 {vlogic}
