@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Chain bench: trim search on the front end, then one 20 ns run of the whole chain."""
+"""Chain bench: trim search on the front end, a cold start from EN, then a thermally preset steady run."""
 
 import math
 import os
@@ -17,27 +17,39 @@ from measure import devices, spectrum  # noqa: E402
 TARGET_GHZ = 61.0
 CODES = (0, 1, 2, 3)
 STEP = 0.5e-12
-# Tank noise seeds the start-up as the coils' own noise would: samples every
+# Tank noise seeds the cold start as the coils' own noise would: samples every
 # 10 ps, white to 50 GHz, well past the tank's band, from the start of the run
 # to 3 ns, past the oscillator's growth at every corner. Later it would only add
-# phase noise, which this bench does not read, and each sample is a breakpoint:
-# over the whole run they cost 12 % more time points. A fixed seed.
+# phase noise, which this bench does not read, and each sample is a breakpoint.
+# A fixed seed.
 NOISE_STEP = 10e-12
 NOISE_STOP = 3e-9
 NOISE_SEED = 1
 TRIM_STOP = 1.2e-9
-CHAIN_STOP = 20e-9
 EN_EDGE = 0.2e-9
 WINDOW = 2e-9
-DRIFT_FROM = 10e-9
-HOLD_FROM = 5e-9
-SETTLE_DB = 0.1
-# the trap route's length over its drawn value, for the make target that checks its tolerance
-TRAP_SCALE = float(os.environ.get("AUTODBL_TRAP_SCALE", "1"))
+LINE_TOLERANCE = 0.02
+
+# The cold start runs from EN low to COLD_STOP and gives t_on, the start-up and
+# the stress at the edge. AUTODBL_COLD_STOP lengthens it for the make target
+# that compares its end with the steady run.
+COLD_STOP = float(os.environ.get("AUTODBL_COLD_STOP", "8e-9"))
+HOLD_FROM = 3e-9
+
+# The steady run starts with EN high and every npn's thermal node preset to its
+# own dissipation times rth, so that its figures are those of the thermally
+# settled chain. Its last WINDOW gives them, the window before it the settling.
+STEADY_STOP = 6e-9
+STEADY_RUNS = 2
+PRESET_TOLERANCE = 0.3
+# rth cth of one Nx = 1 npn13G2 in the kit (11.35 kK/W, 0.429 pJ/K)
+THERMAL_TAU = 4.869e-9
+
 # a code to run in place of the one nearest 61 GHz, for the make target that
 # records every code at every corner (the datasheet's trim table)
 FORCED_CODE = os.environ.get("AUTODBL_CODE")
-LINE_TOLERANCE = 0.02
+# every route's length over its drawn value, for the make target that checks their tolerance
+ROUTE_SCALE = float(os.environ.get("AUTODBL_ROUTE_SCALE", "1"))
 
 BIAS_LINES = {
     "vtail": "xdut.xfront.vtail",
@@ -47,6 +59,7 @@ BIAS_LINES = {
     "vdbl": "xdut.vdbl",
     "iref": "iref",
 }
+PINS = ("ven", "vtrim1", "vtrim0")
 
 # Bases held by a low impedance, with the DC resistance from the base to a
 # bypassed rail or a follower (the architecture, DC levels and device stress).
@@ -62,6 +75,7 @@ LOW_IMPEDANCE_BASES = {
     "xdut.xdbl.bp": (200, "doubler, base feed and vdbl divider"),
     "xdut.xdbl.bn": (200, "doubler, base feed and vdbl divider"),
 }
+DOUBLER_COLLECTOR = "xdut.col"
 
 SOURCES = """
 vcc vcc 0 {vdd}
@@ -74,13 +88,15 @@ rtrim1 trim1_src trim1 1k
 rtrim0 trim0_src trim0 1k
 """
 
-
 # the front end alone, named as in the chain so that device paths agree
-FRONT = """.subckt trimview vcc vlogic vss iref en trim1 trim0
-xfront vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vdbl autodbl_front
+FRONT = f""".subckt trimview vcc vlogic vss iref en trim1 trim0
+xfront vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vdbl autodbl_front route_scale={ROUTE_SCALE:g}
 .ends trimview
 xdut vcc vlogic 0 iref en trim1 trim0 trimview
 """
+
+CHAIN = "xdut vcc vlogic 0 iref en trim1 trim0 rfout autodbl route_scale={scale:g}\nrload rfout 0 50\n"
+KICK = "ikick xdut.xfront.basep xdut.xfront.basen pulse(0 200u 10p 5p 5p 10p 1)\n"
 
 
 def trim_levels(code, vlogic="{vlogic}"):
@@ -119,10 +135,7 @@ echo coilimpedance $&magnitude
 
 
 def trim_search(folder, includes, npn, mos):
-    front = FRONT + """ven en_src 0 {vlogic}
-* one differential kick starts the symmetric oscillator
-ikick xdut.xfront.basep xdut.xfront.basen pulse(0 200u 10p 5p 5p 10p 1)
-"""
+    front = FRONT + "ven en_src 0 {vlogic}\n" + KICK
     frequencies, peaks, headroom = {}, {"vce": {}, "mos": {}}, {}
     reference = ("xdut.xfront.basep", "xdut.xfront.basen")
     tails = [path for path, (_, base, _) in npn.items()
@@ -174,29 +187,48 @@ def noise_points(sigma):
     return sources
 
 
-def chain_run(folder, includes, code, npn, mos, noise_sigma):
-    noise = noise_points(noise_sigma)
-    circuit = SOURCES + trim_levels(code) + f"""
-xdut vcc vlogic 0 iref en trim1 trim0 rfout autodbl trap_scale={TRAP_SCALE:g}
-rload rfout 0 50
-ven en_src 0 pwl(0 0 {EN_EDGE - 10e-12:.4g} 0 {EN_EDGE + 10e-12:.4g} {{vlogic}})
-* tank noise from the base coils' loss, sized by .noise; ngspice devices are silent
+def tank_noise(sigma):
+    noise = noise_points(sigma)
+    return f"""* tank noise from the base coils' loss, sized by .noise; ngspice devices are silent
 inoisep xdut.xfront.basep xdut.xfront.vbb pwl(
 + {noise[0]})
 inoisen xdut.xfront.basen xdut.xfront.vbb pwl(
 + {noise[1]})
 """
+
+
+def doubler_cells(npn):
+    cells = sorted(path for path, (collector, _, _) in npn.items() if collector == DOUBLER_COLLECTOR)
+    if not cells:
+        raise BenchError(f"no npn has its collector on {DOUBLER_COLLECTOR}")
+    return cells
+
+
+def chain_run(folder, includes, name, code, npn, mos, stop, start, preset=None):
+    """One transient of the whole chain, written to NAME.txt, with peaks and thermal figures echoed.
+
+    start holds the EN source and what starts the oscillator; preset maps npn
+    paths to their thermal nodes' initial values in kelvin.
+    """
+    circuit = SOURCES + trim_levels(code) + CHAIN.format(scale=ROUTE_SCALE) + start
+    if preset:
+        circuit += "\n".join(f".ic v({path}.t)={value:.4f}" for path, value in sorted(preset.items())) + "\n"
+    cells = doubler_cells(npn)
     wanted = ["vcc", "vlogic", "rfout", "en", "iref", "xdut.xfront.basep", "xdut.xfront.basen", "xdut.xdbl.bp",
               "xdut.xdbl.bn", "xdut.xfront.colp", "xdut.xfront.coln", "xdut.xfront.ampinp", "xdut.xfront.ampinn",
               *BIAS_LINES.values()]
     saves = " ".join(f"v({net})" for net in sorted(set(devices.nets(npn, mos)) | set(wanted)))
+    saves += " " + " ".join(f"v({path}.t)" for path in sorted(npn))
+    saves += " " + " ".join(f"@q.{path}.qnpn13g2[ic]" for path in cells)
     lines = " ".join(f"v({net})" for net in BIAS_LINES.values())
-    text = f"""autodbl chain at trim code {code}
+    pins = " ".join(f"i({source})" for source in PINS)
+    cell_current = " ".join(f"@q.{path}.qnpn13g2[ic]" for path in cells)
+    text = f"""autodbl chain, {name} run at trim code {code}
 {includes}
 {circuit}
 .control
-save {saves} i(vcc) i(vlog)
-tran {STEP:.3g} {CHAIN_STOP:.3g} 0 {STEP:.3g}
+save {saves} i(vcc) i(vlog) {pins}
+tran {STEP:.3g} {stop:.3g} 0 {STEP:.3g}
 set wr_singlescale
 set wr_vecnames
 let vosc = v(xdut.xfront.basep) - v(xdut.xfront.basen)
@@ -207,13 +239,40 @@ let vcol = (v(xdut.xfront.colp) - v(xdut.xfront.coln)) / 2
 let pdc = -v(vcc) * i(vcc) - v(vlogic) * i(vlog)
 let ivcc = -i(vcc)
 let ivlogic = -i(vlog)
-wrdata chain.txt v(rfout) vosc v(en) vcm pdc vdrive vampin vcol ivcc ivlogic {lines}
-* device stress over the whole run, EN low and the enable edge included
+let icell = vector(length(time)) * 0
+{chr(10).join(f"let icell = (icell ge {current}) * icell + (icell lt {current}) * {current}"
+              for current in cell_current.split())}
+wrdata {name}.txt v(rfout) vosc v(en) vcm pdc vdrive vampin vcol ivcc ivlogic icell {lines}
+* each pin's current from its driver, settled at its level: at the end, and
+* ahead of the enable edge in a cold start
+{chr(10).join(pin_lines(stop))}
+* device stress over the whole run
 {chr(10).join(devices.peak_lines(npn, mos))}
+{chr(10).join(devices.thermal_lines(npn, stop - WINDOW, stop))}
 .endc
 .end
 """
-    return simulate(folder, "chain", text)
+    return simulate(folder, name, text)
+
+
+def pin_lines(stop):
+    lines = []
+    for source in PINS:
+        for name, start, end in (("early", 0.02e-9, EN_EDGE - 0.02e-9), ("late", stop - WINDOW, stop)):
+            lines += [f"let {name} = -1e30", f"meas tran {name} avg i({source}) from={start:.4g} to={end:.4g}"]
+        lines.append(f"echo pin {source} $&early $&late")
+    return lines
+
+
+def read_pins(output):
+    """Each pin's larger settled current, early or late, as a magnitude."""
+    pins = {}
+    for source in PINS:
+        values = echoed(output, f"pin {source}", 2)
+        if min(values) <= -1e29:
+            raise BenchError(f"the current of {source} was not measured")
+        pins[source] = max(abs(value) for value in values)
+    return pins
 
 
 def classify(peaks, npn):
@@ -225,16 +284,20 @@ def classify(peaks, npn):
     return exempt, held
 
 
-def line_settling(time, records, period, edge):
+def line_settling(time, records, period, edge, stop):
     """Latest time after the edge at which a period-averaged bias line leaves 2 % of its end value."""
     worst, times = 0.0, {}
     for name, record in records.items():
         grid, average = spectrum.period_average(time, record, period, 0.1e-12)
-        final = float(average[grid >= CHAIN_STOP - period].mean())
+        final = float(average[grid >= stop - period].mean())
         settle = max(spectrum.last_outside(grid, average, final, LINE_TOLERANCE) - edge, 0.0)
         times[name] = (settle, final)
         worst = max(worst, settle)
     return worst, times
+
+
+def window_levels(time, rfout, vosc, stop, periods):
+    return spectrum.spectrum(time, rfout, vosc, stop, periods=periods)
 
 
 def main():
@@ -250,49 +313,79 @@ def main():
     if code not in CODES:
         raise BenchError(f"AUTODBL_CODE={FORCED_CODE} is not a trim code")
 
-    chain_circuit = SOURCES + trim_levels(code) + "xdut vcc vlogic 0 iref en trim1 trim0 rfout autodbl\nven en_src 0 0\nrload rfout 0 50\n"
+    chain_circuit = SOURCES + trim_levels(code) + CHAIN.format(scale=ROUTE_SCALE) + "ven en_src 0 0\n"
     npn, mos = listing(folder, transient, chain_circuit)
     # Linear steps between the samples shape the density by sinc^4(f T), so the
     # samples are scaled up to give the coils' density at the oscillation frequency.
     f_osc = frequencies[code] / 2 * 1e9
     shaping = np.sinc(f_osc * NOISE_STEP) ** 2
     sigma = coil_noise(folder, includes, f_osc) * math.sqrt(1 / (2 * NOISE_STEP)) / shaping
-    output = chain_run(folder, transient, code, npn, mos, sigma)
 
-    names = ["v(rfout)", "vosc", "v(en)", "vcm", "pdc", "vdrive", "vampin", "vcol", "ivcc", "ivlogic"]
+    # cold start from EN low
+    enable = (f"ven en_src 0 pwl(0 0 {EN_EDGE - 10e-12:.4g} 0 {EN_EDGE + 10e-12:.4g} {{vlogic}})\n"
+              + tank_noise(sigma))
+    cold_output = chain_run(folder, transient, "cold", code, npn, mos, COLD_STOP, enable)
+    preset = devices.thermal_targets(devices.read_thermal(cold_output), WINDOW, THERMAL_TAU)
+
+    # steady runs from the preset, again from their own dissipation until it holds
+    residuals = []
+    for run in range(1, STEADY_RUNS + 1):
+        steady_output = chain_run(folder, transient, f"steady{run}", code, npn, mos, STEADY_STOP,
+                                  "ven en_src 0 {vlogic}\n" + KICK, preset)
+        targets = devices.thermal_targets(devices.read_thermal(steady_output), WINDOW, THERMAL_TAU)
+        residual, residual_device = spectrum.peak({path: abs(targets[path] - preset[path]) for path in preset})
+        residuals.append(residual)
+        if residual <= PRESET_TOLERANCE or run == STEADY_RUNS:
+            break
+        preset = targets
+
+    names = ["v(rfout)", "vosc", "v(en)", "vcm", "pdc", "vdrive", "vampin", "vcol", "ivcc", "ivlogic", "icell"]
     line_names = [f"v({net})" for net in BIAS_LINES.values()]
-    time, records = spectrum.read_waveform(folder / "chain.txt", names + line_names)
-    rfout, vosc, enable, vcm, pdc, vdrive, vampin, vcol, ivcc, ivlogic = records[:len(names)]
-    lines = dict(zip(BIAS_LINES, records[len(names):]))
+    time, records = spectrum.read_waveform(folder / f"steady{run}.txt", names + line_names)
+    rfout, vosc, _, vcm, pdc, vdrive, vampin, vcol, ivcc, ivlogic, _ = records[:len(names)]
+    steady_lines = dict(zip(BIAS_LINES, records[len(names):]))
+    cold_time, cold_records = spectrum.read_waveform(folder / "cold.txt", names + line_names)
+    cold_rfout, cold_vosc, enable_record = cold_records[:3]
+    cold_icell = cold_records[names.index("icell")]
+    cold_lines = dict(zip(BIAS_LINES, cold_records[len(names):]))
 
-    last = spectrum.spectrum(time, rfout, vosc, CHAIN_STOP, periods=int(WINDOW * frequencies[code] / 2 * 1e9))
+    # steady figures over the last WINDOW of the steady run
+    last = window_levels(time, rfout, vosc, STEADY_STOP, int(WINDOW * f_osc))
     f_osc = last["f_osc_hz"]
     periods = int(WINDOW * f_osc)
-    start = CHAIN_STOP - periods / f_osc
-    earlier = spectrum.spectrum(time, rfout, vosc, CHAIN_STOP - WINDOW, periods=periods)
-    middle = spectrum.spectrum(time, rfout, vosc, DRIFT_FROM + WINDOW, periods=periods)
-    p_dc, i_vcc, i_vlogic = (float(spectrum.uniform(time, record, start, CHAIN_STOP, 0.05e-12)[1].mean())
+    start = STEADY_STOP - periods / f_osc
+    earlier = window_levels(time, rfout, vosc, STEADY_STOP - WINDOW, periods)
+    p_dc, i_vcc, i_vlogic = (float(spectrum.uniform(time, record, start, STEADY_STOP, 0.05e-12)[1].mean())
                              for record in (pdc, ivcc, ivlogic))
     settle_db = abs(last["p_out_dbm"] - earlier["p_out_dbm"])
-
-    edge = spectrum.edge_time(time, enable, 0.5 * float(enable[-1]))
     final = abs(spectrum.harmonic(time, rfout, 2 * f_osc, start, 2 * periods))
-    centres, amplitudes = spectrum.envelope(time, rfout, f_osc, 2, edge, CHAIN_STOP)
+    osc_final = abs(spectrum.harmonic(time, vosc, f_osc, start, periods))
     cm2f = abs(spectrum.harmonic(time, vcm, 2 * f_osc, start, 2 * periods))
     swings = {name: abs(spectrum.harmonic(time, record, f_osc, start, periods))
               for name, record in (("osc_col_v", vcol), ("amp_in_v", vampin), ("drive_v", vdrive))}
-    bias_settle, line_times = line_settling(time, lines, 1 / f_osc, edge)
-    hold_centres, hold = spectrum.envelope(time, vosc, f_osc, 1, HOLD_FROM, CHAIN_STOP)
-    osc_hold_db = float(np.max(np.abs(20 * np.log10(hold / hold[-1]))))
+    vdbl_steady = float(spectrum.uniform(time, steady_lines["vdbl"], start, STEADY_STOP, 0.05e-12)[1].mean())
 
-    # the trim runs leave the amplifier unloaded, so only their MOS peaks count
-    peaks = devices.read_peaks(output)
+    # cold start against the steady amplitude
+    edge = spectrum.edge_time(cold_time, enable_record, 0.5 * float(enable_record[-1]))
+    centres, amplitudes = spectrum.envelope(cold_time, cold_rfout, f_osc, 2, edge, COLD_STOP)
+    t_on = spectrum.turn_on_time(centres, amplitudes, final) - edge
+    cold_end = window_levels(cold_time, cold_rfout, cold_vosc, COLD_STOP, periods)
+    bias_settle, line_times = line_settling(cold_time, cold_lines, 1 / f_osc, edge, COLD_STOP)
+    _, hold = spectrum.envelope(cold_time, cold_vosc, f_osc, 1, HOLD_FROM, COLD_STOP)
+    osc_hold_db = float(np.max(np.abs(20 * np.log10(hold / osc_final))))
+    vdbl_grid, vdbl_average = spectrum.period_average(cold_time, cold_lines["vdbl"], 1 / f_osc, 0.1e-12)
+    vdbl_overshoot = float(np.max(vdbl_average)) - vdbl_steady
+
+    # stress over both runs; the trim runs leave the amplifier unloaded, so only their MOS peaks count
+    peaks = devices.read_peaks(cold_output + steady_output)
     for path, value in trim_peaks["mos"].items():
         peaks["mos"][path] = max(value, peaks["mos"].get(path, value))
     exempt, held = classify(peaks["vce"], npn)
     vce_peak, vce_device = spectrum.peak(held)
     lowz_peak, lowz_device = spectrum.peak(exempt)
     mos_peak, mos_device = spectrum.peak(peaks["mos"])
+    pins = {source: max(a, b) for (source, a), b in zip(read_pins(cold_output).items(),
+                                                        read_pins(steady_output).values())}
     p_out_watts = 1e-3 * 10 ** (last["p_out_dbm"] / 10)
 
     for trim, value in sorted(frequencies.items()):
@@ -303,12 +396,10 @@ def main():
     print(f"spur30_dbc = {last['spur30_dbc']:.2f}")
     print(f"spur90_dbc = {last['spur90_dbc']:.2f}")
     print(f"settle_db = {settle_db:.3f}")
-    print(f"drift_db = {abs(last['p_out_dbm'] - middle['p_out_dbm']):.3f}")
-    if settle_db <= SETTLE_DB:
-        t_on = spectrum.turn_on_time(centres, amplitudes, final) - edge
-        print(f"t_on_ns = {t_on * 1e9:.3f}")
-    else:
-        print(f"t_on not read: the output still moves {settle_db:.3f} dB over the last {2 * WINDOW * 1e9:g} ns")
+    print(f"drift_db = {abs(cold_end['p_out_dbm'] - last['p_out_dbm']):.3f}")
+    print(f"cold_p_out_dbm = {cold_end['p_out_dbm']:.3f}")
+    print(f"cold_stop_ns = {COLD_STOP * 1e9:g}")
+    print(f"t_on_ns = {t_on * 1e9:.3f}")
     print(f"p_dc_mw = {p_dc * 1e3:.2f}")
     print(f"i_vcc_ma = {i_vcc * 1e3:.3f}")
     print(f"i_vlogic_ma = {i_vlogic * 1e3:.3f}")
@@ -319,16 +410,25 @@ def main():
     for name, (settle, value) in line_times.items():
         print(f"{name}_v = {value:.4f}")
         print(f"{name}_settle_ns = {settle * 1e9:.3f}")
+    print(f"vdbl_overshoot_mv = {vdbl_overshoot * 1e3:.2f}")
+    print(f"dbl_cell_peak_ma = {float(np.max(cold_icell)) * 1e3:.3f}")
     for name, value in swings.items():
         print(f"{name} = {value:.4f}")
+    for source, value in pins.items():
+        print(f"{source[1:]}_pin_ua = {value * 1e6:.3f}")
     print(f"vce_peak_v = {vce_peak:.3f}")
     print(f"vce_peak_lowz_v = {lowz_peak:.3f}")
     print(f"mos_peak_v = {mos_peak:.3f}")
     least, least_device = min((value, path) for path, value in tail_headroom.items())
     print(f"osc_tail_vce_v = {least:.3f}")
+    print(f"thermal_residual_k = {residuals[-1]:.3f}")
+    print(f"steady_runs = {len(residuals)}")
     print(f"noise_sigma_ua = {sigma * 1e6:.3f}")
-    print(f"vce_peak device {vce_device}; covers {len(held)} devices, over the whole run: {' '.join(sorted(held))}")
-    print(f"vce_peak_lowz device {lowz_device}; covers {len(exempt)} devices, over the whole run:")
+    print(f"thermal residual device {residual_device}; residuals by run {' '.join(f'{r:.3f}' for r in residuals)} K")
+    hottest = max(preset, key=preset.get)
+    print(f"hottest cell {hottest} at {preset[hottest]:.2f} K over ambient")
+    print(f"vce_peak device {vce_device}; covers {len(held)} devices, over both runs: {' '.join(sorted(held))}")
+    print(f"vce_peak_lowz device {lowz_device}; covers {len(exempt)} devices, over both runs:")
     for path in sorted(exempt):
         base = npn[path][1]
         resistance, group = LOW_IMPEDANCE_BASES[base]

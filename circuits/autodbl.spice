@@ -7,7 +7,7 @@ xlbn basen vbb vss coil l=138p q=15 f0=30g
 .ends autodbl_tank
 
 * bias, oscillator, buffer and amplifier with its load coils and trap
-.subckt autodbl_front vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vdbl trap_scale=1
+.subckt autodbl_front vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vdbl route_scale=1
 xbias vcc vlogic vss iref en vtail vbb vamp vcas vdbl ven bias
 * the trim logic runs from the EN-switched logic rail
 xosc vcc ven vss vtail vbb trim1 trim0 basep basen colp coln osc
@@ -22,12 +22,12 @@ xlap vcc ampoutp vss coil l=60p q=15 f0=30g
 xlan vcc ampoutn vss coil l=60p q=15 f0=30g
 
 * amplifier common-mode trap: its route to VSS is the trap's inductance, and
-* trap_scale stretches it to test the trap's tolerance of a wrong route
-xltrap amptrap vss vss line len={14u*trap_scale}
+* route_scale stretches it to test the trap's tolerance of a wrong route
+xltrap amptrap vss vss line len={14u*route_scale}
 .ends autodbl_front
 
-.subckt autodbl vcc vlogic vss iref en trim1 trim0 rfout trap_scale=1
-xfront vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vdbl autodbl_front trap_scale={trap_scale}
+.subckt autodbl vcc vlogic vss iref en trim1 trim0 rfout route_scale=1
+xfront vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vdbl autodbl_front route_scale={route_scale}
 * the doubler sits above the amplifier, its inputs about 50 um from the outputs
 xlinedp ampoutp dblinp vss line len=50u
 xlinedn ampoutn dblinn vss line len=50u

@@ -369,10 +369,11 @@ def draw_output(block, out):
             block.via("Metal2", "TopMetal1", sign * x, y, 2, 2, (2, 2))
             out.reach[y] = max(out.reach[y], x + 0.35)
         block.rect("TopMetal1", sign * 5.25, y - 1.05, sign * 13.65, plate.bottom + 0.2)
-        block.label("Metal2", f"out{side}", sign * 12.6, y)
 
-        # tab to the top edge, where the doubler lands
+        # tab to the top edge, where the doubler and the load coil land; the port is labelled there
         block.rect("TopMetal1", sign * -plate.left, plate.top - 0.2, sign * (-plate.left - 2.1), TOP_PADS + 1.85)
+        block.via("Metal2", "TopMetal1", sign * (-plate.left - 1.05), TOP_PADS + 0.8, 2, 2, (1, 1))
+        block.label("Metal2", f"out{side}", sign * (-plate.left - 1.05), TOP_PADS + 0.8)
 
     # Trap resistor above, across the axis. It is only 0.9 ohm, so its bars
     # take via arrays as wide as they are. Both ends then add about 0.5 ohm

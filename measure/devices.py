@@ -94,3 +94,47 @@ def read_peaks(text, tag="peak"):
 def read_least(text, tag="least"):
     """Parse the echoed least VCE into {path: volts}, smallest per path."""
     return {path: min(found) for path, found in read_values(text, tag)["vce"].items()}
+
+
+def thermal_lines(npn, start, stop, tag="thermal"):
+    """Lines that echo each npn's thermal node as 'tag path mean first last' over start to stop.
+
+    A failed meas keeps the sentinel, which read_thermal refuses.
+    """
+    lines = []
+    for path in sorted(npn):
+        node = f"v({path}.t)"
+        lines += [f"let tmean = -1e30", f"meas tran tmean avg {node} from={start:.6g} to={stop:.6g}",
+                  f"let tfirst = -1e30", f"meas tran tfirst find {node} at={start:.6g}",
+                  f"let tlast = {node}[length(time) - 1]",
+                  f"echo {tag} {path} $&tmean $&tfirst $&tlast"]
+    return lines
+
+
+def read_thermal(text, tag="thermal"):
+    """Parse the echoed thermal lines into {path: (mean, first, last)} in kelvin over ambient."""
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != [tag]:
+            continue
+        try:
+            numbers = [float(word) for word in words[2:]]
+        except ValueError as error:
+            raise ListingError(f"{tag} line not understood: {line.strip()}") from error
+        if len(words) != 5 or not all(math.isfinite(n) and n > -1e29 for n in numbers):
+            raise ListingError(f"{tag} line not understood: {line.strip()}")
+        values[words[1]] = tuple(numbers)
+    if not values:
+        raise ListingError(f"no {tag} line in the log")
+    return values
+
+
+def thermal_targets(values, window, tau):
+    """Each device's settled rise, rth times its mean dissipation over the window.
+
+    A thermal node with rth and cth in parallel obeys rth P = T + tau dT/dt, so
+    over a window of length W the mean dissipation gives
+    rth P = mean(T) + tau (T_last - T_first) / W.
+    """
+    return {path: mean + tau * (last - first) / window for path, (mean, first, last) in values.items()}

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from measure import devices
@@ -74,3 +75,29 @@ def test_garbled_peak_fails():
         devices.read_peaks("peak vce xdut.xq\n")
     with pytest.raises(ListingError, match="not understood"):
         devices.read_peaks("peak vce xdut.xq nan\n")
+
+
+def test_thermal_target_of_a_rising_node():
+    # a cell dissipating a constant power from cold: T = 8 (1 - exp(-t / tau))
+    tau, window, stop = 4.869e-9, 2e-9, 6e-9
+    time = np.linspace(stop - window, stop, 2001)
+    rise = 8.0 * (1 - np.exp(-time / tau))
+    values = {"xq1": (float(np.trapezoid(rise, time) / window), float(rise[0]), float(rise[-1]))}
+    assert devices.thermal_targets(values, window, tau)["xq1"] == pytest.approx(8.0, abs=1e-3)
+    # a node preset 2 K too high falls toward the same target
+    falling = 8.0 + 2.0 * np.exp(-(time - 0) / tau)
+    values = {"xq2": (float(np.trapezoid(falling, time) / window), float(falling[0]), float(falling[-1]))}
+    assert devices.thermal_targets(values, window, tau)["xq2"] == pytest.approx(8.0, abs=1e-3)
+    # its last value alone would read high
+    assert falling[-1] > 8.2
+
+
+def test_thermal_lines_parse_and_refuse():
+    text = "thermal xdut.xq1 3.5 3.0 4.0\nthermal xdut.xq2 1.0 1.0 1.0\n"
+    assert devices.read_thermal(text) == {"xdut.xq1": (3.5, 3.0, 4.0), "xdut.xq2": (1.0, 1.0, 1.0)}
+    with pytest.raises(devices.ListingError, match="not understood"):
+        devices.read_thermal("thermal xdut.xq1 -1e+30 3.0 4.0\n")
+    with pytest.raises(devices.ListingError, match="not understood"):
+        devices.read_thermal("thermal xdut.xq1 3.5 3.0\n")
+    with pytest.raises(devices.ListingError, match="no thermal"):
+        devices.read_thermal("peak vce xdut.xq1 1.2\n")

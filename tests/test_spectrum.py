@@ -185,3 +185,26 @@ def test_settling_band_from_above_and_below():
     assert spectrum.last_outside(time, np.ones_like(time), 1.0, 0.02) == 0.0
     with pytest.raises(WaveformError, match="ends outside"):
         spectrum.last_outside(time, rising, 2.0, 0.02)
+
+
+def test_turn_on_against_the_settled_amplitude():
+    # fast build-up, then an 11 ns thermal tail that still has 0.38 dB to come at 20 ns
+    period = 1 / 30.5e9
+    time = np.arange(0, 20e-9, period)
+    tail = (1 - 10 ** (-0.38 / 20)) / math.exp(-20 / 11)
+    envelope = (1 - np.exp(-time / 0.4e-9)) * (1 - tail * np.exp(-time / 11e-9))
+    assert 20 * math.log10(envelope[-1]) == pytest.approx(-0.38, abs=0.01)
+
+    # 90 % of the settled amplitude (1.0), by bisection on the same function
+    low, high = 1e-9, 20e-9
+    for _ in range(60):
+        middle = (low + high) / 2
+        value = (1 - math.exp(-middle / 0.4e-9)) * (1 - tail * math.exp(-middle / 11e-9))
+        low, high = (middle, high) if value < 0.9 else (low, middle)
+    assert low == pytest.approx(10.67e-9, abs=0.05e-9)
+    assert spectrum.turn_on_time(time, envelope, 1.0) == pytest.approx(low, abs=period)
+
+    # against its own 20 ns value the reading comes 3.6 ns early
+    early = spectrum.turn_on_time(time, envelope, envelope[-1])
+    assert early == pytest.approx(7.08e-9, abs=0.05e-9)
+    assert low - early > 3e-9
