@@ -368,7 +368,11 @@ def main():
     # cold start against the steady amplitude
     edge = spectrum.edge_time(cold_time, enable_record, 0.5 * float(enable_record[-1]))
     centres, amplitudes = spectrum.envelope(cold_time, cold_rfout, f_osc, 2, edge, COLD_STOP)
-    t_on = spectrum.turn_on_time(centres, amplitudes, final) - edge
+    try:
+        t_on = spectrum.turn_on_time(centres, amplitudes, final) - edge
+    except spectrum.WaveformError as error:
+        t_on = None
+        t_on_reason = str(error)
     cold_end = window_levels(cold_time, cold_rfout, cold_vosc, COLD_STOP, periods)
     bias_settle, line_times = line_settling(cold_time, cold_lines, 1 / f_osc, edge, COLD_STOP)
     _, hold = spectrum.envelope(cold_time, cold_vosc, f_osc, 1, HOLD_FROM, COLD_STOP)
@@ -399,7 +403,10 @@ def main():
     print(f"drift_db = {abs(cold_end['p_out_dbm'] - last['p_out_dbm']):.3f}")
     print(f"cold_p_out_dbm = {cold_end['p_out_dbm']:.3f}")
     print(f"cold_stop_ns = {COLD_STOP * 1e9:g}")
-    print(f"t_on_ns = {t_on * 1e9:.3f}")
+    if t_on is None:
+        print(f"t_on not read: the cold start {t_on_reason} (the steady run's amplitude)")
+    else:
+        print(f"t_on_ns = {t_on * 1e9:.3f}")
     print(f"p_dc_mw = {p_dc * 1e3:.2f}")
     print(f"i_vcc_ma = {i_vcc * 1e3:.3f}")
     print(f"i_vlogic_ma = {i_vlogic * 1e3:.3f}")
