@@ -6,6 +6,27 @@ so, from short (1.5 to 20 ns) scratch runs of the whole chain with a kick in pla
 noise. Entries marked "extracted" come from `signoff sim signoff/autodbl.toml` on the drawn
 blocks.
 
+## Output sensitivity
+
+The output has a window of about 8 dB: at least -3 dBm at the slow corners with IREF at 90 uA,
+and at most about +5 dBm at ff_cold with 110 uA, where the doubler's tied collectors reach the
+3.0 V allowed under the low-impedance rule. Before the output was held, it moved far more than
+that. The figures below for the earlier design are extracted runs of the chain bench with its
+cold start and thermally preset steady run (scratch folders, the drawn blocks of that revision):
+
+| Cause | Earlier design (runs) | Held design (by hand) | Held design (runs) |
+|---|---|---|---|
+| IREF | -7.15 dB for -10 %, +4.21 dB for +10 % at tt, about 0.57 dB per % | drive +-0.8 dB, held doubler current +-0.8 dB: about 0.11 dB per % | see below |
+| cells' temperature | +0.91 dB from the cold start's end at 8 ns to the steady run at tt, while the cells warmed 3.0 K on average: about 0.30 dB per K | tails held by their replica, doubler current held: under 0.02 dB per K | see below |
+| drive on the doubler | about 3 dB per dB (class B near its knee) | about 0.25 dB per dB with the average current held | see below |
+| spread over the corners | -4.9 to +4.4 dBm at 100 uA (9.3 dB); -14.4 dBm at ss_cold with 90 uA, +8.6 dBm at ff_cold with 110 uA | about 4 dB with IREF at its ends | see below |
+
+A replica alone holds the tails but leaves the doubler tripling the drive's 2 to 3 dB of
+process spread and the +-0.8 dB of IREF, and a limiting amplifier alone still follows its own
+tail current: either leaves about 14 dB on paper. With the doubler's average current held as a
+ratio of IREF, its 2f current moves with that current (+-0.8 dB over IREF) and only a quarter as
+much as the drive, and the budget closes inside the window.
+
 ## Bias
 
 **Saturated npn switches stop the transient.** The first bias used npn13G2 switches, driven
