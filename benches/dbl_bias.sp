@@ -1,44 +1,51 @@
 Doubler quiescent current against collector voltage
-.include benches/iref_source.spice
+.include benches/tail_line.spice
 
 * undriven inputs, 50 ohm a side to VCC as the drive bench
 vcc vcc 0 {vdd}
 rinp vcc inp 50
 rinn vcc inn 50
+xline vcc vtail 0 tail_line iset={iref}
 
-* collector held by a source, first at 1 V
-vcol col 0 dc 1
-xdbl vcc 0 vdbl inp inn col rfout vfeed dbl
-* vdbl from the bias block, which is fed as in the chain
-vccref vccref 0 {vdd}
-vlog vlogic 0 {vlogic}
-xiref vccref iref 0 iref_source iset={iref}
-ven en_src 0 {vlogic}
-ren en_src en 1k
-xbias vcc vlogic 0 iref en vtail vbb vamp vcas vdbl ven bias
-
+* collector held by a source; the operating point includes the cells' self-heating
+vcol col 0 dc 1.5
+xdbl vcc 0 vtail inp inn col rfout vfeed dbl
 rload rfout 0 50
 
 .control
+set num_threads=1
+* first at 1 V over the emitters' common node
+op
+let vref = v(xdbl.vse) + 1
+alter vcol dc = $&vref
+op
+let vref = v(xdbl.vse) + 1
+alter vcol dc = $&vref
 op
 let iq1 = -i(vcol)*1e6
-* the collectors swing about 0.4 V around vfeed, which sits near VCC at idle
+let vce1 = v(col) - v(xdbl.vse)
+* The collectors swing about 0.5 V around vfeed, and 0.4 V over VCC stands
+* for their driven peak at every corner.
 let vdriven = v(vcc) + 0.4
 set iq1 = $&iq1
+set vce1 = $&vce1
 set vdriven = $&vdriven
 
 * then at the driven peak of the corner
 alter vcol dc = $vdriven
 op
 let iq1 = $iq1
+let vce1 = $vce1
 let vdriven = $vdriven
 let iq2 = -i(vcol)*1e6
 let shift = abs(iq2/iq1 - 1)*100
-let vdbl_v = v(vdbl)
+let vce2 = v(col) - v(xdbl.vse)
+let vdbl_v = v(xdbl.vdbl)
 echo "iq_vce1_ua = $&iq1"
 echo "iq_driven_ua = $&iq2"
 echo "iq_shift_pct = $&shift"
-echo "vce_driven_v = $&vdriven"
+echo "vce_ref_v = $&vce1"
+echo "vce_driven_v = $&vce2"
 echo "vdbl_v = $&vdbl_v"
 .endc
 

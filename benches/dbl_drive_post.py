@@ -16,12 +16,12 @@ FREQUENCY = 30.5e9
 PERIODS = 10
 LEVELS = 4
 DRIVE = 0.35
-COLUMNS = ["v(xdbl.bp)", "v(xdbl.bn)", "v(rfout)", "v(col)", "v(vdbl)", "i(vfeedsense)", "i(vprobe_p)",
-           "i(vprobe_n)"]
+COLUMNS = ["v(xdbl.bp)", "v(xdbl.bn)", "v(xload.out)", "v(col)", "v(xdbl.vdbl)", "v(xdbl.vse)", "i(vfeedsense)",
+           "i(vprobep)", "i(vproben)"]
 
 
 def figures(path):
-    time, (bp, bn, rfout, col, vdbl, feed, probe_p, probe_n) = spectrum.read_waveform(path, COLUMNS)
+    time, (bp, bn, rfout, col, vdbl, vse, feed, probe_p, probe_n) = spectrum.read_waveform(path, COLUMNS)
     start = time[-1] - PERIODS / FREQUENCY
     window = time >= start
     drive = abs(spectrum.harmonic(time, (bp - bn) / 2, FREQUENCY, start, PERIODS))
@@ -35,6 +35,7 @@ def figures(path):
         "idc_ma": 1e3 * float(np.mean(current)),
         "i_peak_cell_ma": 1e3 * float(max(probe_p[window].max(), probe_n[window].max())),
         "col_peak_v": float(col[window].max()),
+        "vce_peak_v": float((col - vse)[window].max()),
         "vdbl_v": float(vdbl[window].mean()),
     }
 
@@ -49,7 +50,7 @@ def main():
         raise spectrum.WaveformError(f"{DRIVE} V lies outside the swept drive {drives[0]:.3f}-{drives[-1]:.3f} V")
     for level, row in enumerate(rows, 1):
         print(" ".join(f"{name}_{level} = {value:.4f}" for name, value in row.items()))
-    for name in ("p_out_dbm", "spur30_dbc", "i_peak_cell_ma", "idc_ma", "col_peak_v"):
+    for name in ("p_out_dbm", "spur30_dbc", "i_peak_cell_ma", "idc_ma", "col_peak_v", "vce_peak_v"):
         value = float(np.interp(DRIVE, drives, [row[name] for row in rows]))
         print(f"{name} = {value:.4f}")
     print(f"vdbl_v = {rows[-1]['vdbl_v']:.4f}")

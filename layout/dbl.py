@@ -37,7 +37,7 @@ for line in open(SCHEMATIC):
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("dbl")
-placed = set()
+placed = {}
 failures = []
 
 
@@ -94,8 +94,22 @@ def device(instance, x, y, mirror=False):
     else:
         failures.append(f"{instance}: no PCell for {model}")
         return
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, mirror, x, y)))
-    placed.add(instance)
+    trans = pya.DTrans(0, mirror, x, y)
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    placed[instance] = (cell, trans)
+
+
+def pins(instance, metal="Metal1"):
+    # Metal1 pads of a placed device, lowest first
+    cell, trans = placed[instance]
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[metal]))).merged()
+    return sorted((poly.bbox().to_dtype(layout.dbu).transformed(trans) for poly in region.each()),
+                  key=lambda found: found.center().y)
+
+
+def extent(instance):
+    cell, trans = placed[instance]
+    return cell.dbbox().transformed(trans)
 
 
 LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
@@ -108,9 +122,9 @@ def box(metal, x1, y1, x2, y2):
         pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def stack(bottom, upper, x, y, columns=2, rows=2):
+def stack(bottom, upper, x, y, columns=2, rows=2, top_cuts=2):
     params = {"b_layer": bottom, "t_layer": upper, "vn_columns": columns, "vn_rows": rows,
-              "vt1_columns": 2, "vt1_rows": 2}
+              "vt1_columns": top_cuts, "vt1_rows": top_cuts}
     cell = pcell("via_stack", params)
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
@@ -138,15 +152,15 @@ STUB_HALF = 0.6
 COLLECTOR_HALF = 0.925
 
 # Emitter resistors sit outside the ring, one straight out from each cell, and
-# their outer heads share a Metal1 VSS strip. The base tracks lie beyond that.
+# their outer heads share a Metal1 strip, vse. The base tracks lie beyond that.
 rsil_width = microns(devices["xrep1"][1]["w"])
 rsil_length = microns(devices["xrep1"][1]["l"])
 BASE_VIA = ROW + 1.62
 PLATE = (ROW + 2.52, ROW + 4.2)
 RESISTOR = PLATE[1] + 0.07
-VSS_STRIP = (RESISTOR + rsil_length + 0.07, RESISTOR + rsil_length + 1.87)
-VSS_MID = sum(VSS_STRIP) / 2
-NEAR = (VSS_STRIP[1] + 0.53, VSS_STRIP[1] + 2.33)
+STRIP = (RESISTOR + rsil_length + 0.07, RESISTOR + rsil_length + 1.87)
+STRIP_MID = sum(STRIP) / 2
+NEAR = (STRIP[1] + 0.53, STRIP[1] + 2.33)
 FAR = (NEAR[1] + 1.4, NEAR[1] + 3.2)
 FLANK = (1.25, 2.7)
 
@@ -181,29 +195,26 @@ for side, pattern in ROWS.items():
         box("Metal1", x - FLANK[1], side * PLATE[0], x + FLANK[1], side * PLATE[1])
         label("Metal1", f"e{net}{count[net]}", x, side * sum(PLATE) / 2)
 
-# VSS strips over the outer heads, on Metal1 and Metal4, stitched at every half
-# pitch, joined by Metal4 rungs between the rows and by end straps on the taps
-END = columns[-1] + 3.15 + 1.6
+# vse strips over the outer heads, on Metal1 and Metal4, stitched at every half
+# pitch and joined by Metal4 rungs between the rows. They run out past the
+# outermost tail column so that every tail strap lands on them.
+END = 26.9
 for side in ROWS:
-    box("Metal1", -END, side * VSS_STRIP[0], END, side * VSS_STRIP[1])
-    box("Metal4", -END, side * VSS_STRIP[0], END, side * VSS_STRIP[1])
+    box("Metal1", -END, side * STRIP[0], END, side * STRIP[1])
+    box("Metal4", -END, side * STRIP[0], END, side * STRIP[1])
     for x in HALF_PITCHES:
-        stack("Metal1", "Metal4", x, side * VSS_MID, columns=9, rows=3)
+        stack("Metal1", "Metal4", x, side * STRIP_MID, columns=9, rows=3)
 for x in HALF_PITCHES:
     if x != 0:
-        box("Metal4", x - 0.6, -VSS_STRIP[1], x + 0.6, VSS_STRIP[1])
+        box("Metal4", x - 0.6, -STRIP[1], x + 0.6, STRIP[1])
 for x_side in (-1, +1):
     strap = x_side * (END - 0.6)
-    box("Metal4", strap - 0.6, -VSS_STRIP[1], strap + 0.6, VSS_STRIP[1])
-    for side in ROWS:
-        tap = pcell("ptap1", {"w": "0.78u", "l": "1.5u"})
-        top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(strap - 0.39, side * VSS_MID - 0.75)))
-        stack("Metal1", "Metal4", strap, side * VSS_MID, columns=1, rows=3)
-label("Metal1", "vss", -(END - 0.6), VSS_MID)
+    box("Metal4", strap - 0.6, -STRIP[1], strap + 0.6, STRIP[1])
+label("Metal1", "vse", -(END - 0.6), -STRIP_MID)
 
 # Base stubs leave the base bar on Metal2 and run straight out over the
 # resistor to two Metal3 tracks. They are kept narrow because they cross the
-# emitter plate and the VSS strip. On the left the far track is bp and the near
+# emitter plate and the vse strip. On the left the far track is bp and the near
 # one bn, on the right the other way round, so every net has four cells on each
 # track.
 for side, pattern in ROWS.items():
@@ -218,7 +229,7 @@ for side, pattern in ROWS.items():
 # Tracks and their crossing at the axis. The net that crosses far-left to
 # near-right goes over on Metal4 in the top crossing and stays on Metal3 in the
 # bottom one, so bp and bn each get one Metal4 crossing and two via pairs.
-RISER = (25.5, 27.3)
+RISER = (28.2, 30.0)
 for side in ROWS:
     near = [side * value for value in NEAR]
     far = [side * value for value in FAR]
@@ -240,103 +251,235 @@ for side in ROWS:
     box("Metal4", -bridge_far * 1.9, near[0], bridge_far * 0.5, near[1])
     stack("Metal3", "Metal4", bridge_far * 1.35, sum(far) / 2, columns=2, rows=4)
     stack("Metal3", "Metal4", -bridge_far * 1.35, sum(near) / 2, columns=2, rows=4)
-    stack("Metal4", "Metal5", 0, side * VSS_MID, columns=9, rows=3)
 
-# risers, base resistors and the vdbl line
-RESISTOR_Y = -(FAR[1] + 1.6)
+# Risers, with the base resistors on top and the vdbl line above them. The
+# risers run down past the array to the input capacitors at the bottom corners.
+RESISTOR_Y = FAR[1] + 1.6
+RISER_BOTTOM = -(FAR[1] + 0.5)
 for x_side, name in ((-1, "xrbp"), (+1, "xrbn")):
     inner, outer = x_side * RISER[0], x_side * RISER[1]
     centre = (inner + outer) / 2
-    box("Metal3", inner, -FAR[1], outer, FAR[1])
-    box("Metal3", inner, -FAR[1], outer, RESISTOR_Y + 0.63)
-    device(name, centre - 1.1, RESISTOR_Y)
-    stack("Metal1", "Metal3", centre, RESISTOR_Y + 0.78, columns=4, rows=1)
-VDBL = (RESISTOR_Y - 1.5, RESISTOR_Y - 0.13)
+    box("Metal3", inner, RISER_BOTTOM - 1.5, outer, RESISTOR_Y - 0.63)
+    device(name, centre - 1.1, RESISTOR_Y, mirror=True)
+    stack("Metal1", "Metal3", centre, RESISTOR_Y - 0.78, columns=4, rows=1)
+VDBL = (RESISTOR_Y + 0.13, RESISTOR_Y + 1.5)
 box("Metal1", -RISER[1] - 0.2, VDBL[0], RISER[1] + 0.2, VDBL[1])
-label("Metal1", "vdbl", 0, sum(VDBL) / 2)
+label("Metal1", "vdbl", 10.0, sum(VDBL) / 2)
 
-# input capacitors, bottom plate (Metal5) to the riser, top plate to the port
-CAP_GAP = 0.7
-for x_side, name, port in ((-1, "xcinp", "inp"), (+1, "xcinn", "inn")):
-    size = microns(devices[name][1]["w"])
-    height = microns(devices[name][1]["l"])
-    inner = x_side * (RISER[1] + CAP_GAP + 0.6)
-    outer = inner + x_side * size
-    device(name, min(inner, outer), -height / 2)
-    box("Metal5", x_side * RISER[0], -8, inner, 8)
-    for y in (-6, -3, 0, 3, 6):
-        stack("Metal3", "Metal5", x_side * sum(RISER) / 2, y, columns=3, rows=3)
-    # The port sits under the cap's inner corner, the side nearest the amplifier's outputs.
-    pad_x = inner + x_side * 0.3
-    pad_y = -height / 2 - 2.3
-    box("TopMetal1", inner + x_side * 0.53, pad_y - 1.05, inner + x_side * 2.55, -height / 2 + 1.5)
-    box("TopMetal1", pad_x - x_side * 1.05, pad_y - 1.05, inner + x_side * 2.55, pad_y + 1.05)
-    stack("Metal2", "TopMetal1", pad_x, pad_y, columns=3, rows=3)
-    label("Metal2", port, pad_x, pad_y)
-
-# col: via stack at the centre, trunk on TopMetal1 up to the shunt and series
-# caps and down to the port below the array, where the feed coil lands
-SHUNT_Y = FAR[1] + 1.3
+# The shunt capacitor's bottom plate comes down over the top crossing as a
+# Metal5 shield, so the col trunk loads neither base net.
+SHUNT_Y = VDBL[1] + 0.9
 shunt = microns(devices["xcshunt"][1]["w"])
 series = microns(devices["xcout"][1]["w"])
 SERIES_Y = SHUNT_Y + shunt + 1.7
-COL_Y = -(FAR[1] + 4.4)
 device("xcshunt", -shunt / 2, SHUNT_Y)
 device("xcout", -series / 2, SERIES_Y)
 stack("Metal2", "TopMetal1", 0, 0, columns=3, rows=3)
-stack("Metal2", "TopMetal1", 0, COL_Y, columns=3, rows=3)
-box("TopMetal1", -1.05, COL_Y - 1.05, 1.05, SERIES_Y + series / 2)
-label("Metal2", "col", 0, COL_Y)
+box("TopMetal1", -1.05, -1.05, 1.05, SERIES_Y + series / 2)
+box("Metal5", -2.4, STRIP[0], 2.4, SHUNT_Y + 0.5)
 
-# The shunt cap's bottom plate comes down to the top VSS strip as a Metal5
-# shield over the top crossing, so the col trunk loads neither base net.
-box("Metal5", -2.4, VSS_STRIP[0], 2.4, SHUNT_Y)
-
-# rfout from the series cap's bottom plate
+# rfout from the series cap's bottom plate to the top edge
 RFOUT_Y = SERIES_Y + series + 1.6
 box("Metal5", -1.0, SERIES_Y + series, 1.0, RFOUT_Y + 0.9)
 stack("Metal2", "Metal5", 0, RFOUT_Y, columns=3, rows=3)
 label("Metal2", "rfout", 0, RFOUT_Y)
+TOP_EDGE = RFOUT_Y + 1.05
 
-# vfeed port just under col, then the feed bypass cap on the axis
-VFEED_Y = COL_Y - 4
-feed_width = microns(devices["xcfeed"][1]["w"])
-feed_height = microns(devices["xcfeed"][1]["l"])
-FEED_TOP = VFEED_Y - 1.8
-FEED_BOTTOM = FEED_TOP - feed_height
-device("xcfeed", -feed_width / 2, FEED_BOTTOM)
-stack("Metal2", "TopMetal1", 0, VFEED_Y, columns=3, rows=3)
-box("TopMetal1", -3, FEED_TOP - 1, 3, VFEED_Y + 1.05)
-label("Metal2", "vfeed", 0, VFEED_Y)
+# col port on the top edge beside rfout, where the feed coil lands
+COL_X = -8.0
+COL_STUB_Y = SHUNT_Y - 2.9
+box("TopMetal1", COL_X - 1.05, COL_STUB_Y - 0.9, 1.05, COL_STUB_Y + 0.9)
+box("TopMetal1", COL_X - 1.05, COL_STUB_Y - 0.9, COL_X + 1.05, TOP_EDGE)
+stack("Metal2", "TopMetal1", COL_X, RFOUT_Y, columns=3, rows=3)
+label("Metal2", "col", COL_X, RFOUT_Y)
 
-# The feed cap's bottom plate returns to the lower VSS strip over a Metal5
-# plane as wide as the cap, which also shields the bottom crossing. The plane
-# has a slot on the axis for the two port stacks.
-PLANE = feed_width / 2 + 0.6
-SLOT = 1.3
-for x_side in (-1, +1):
-    box("Metal5", x_side * SLOT, -VSS_STRIP[0], x_side * PLANE, FEED_TOP)
-box("Metal5", -SLOT, -VSS_STRIP[0], SLOT, COL_Y + 1.15)
+# top VSS: a Metal5 strap from the shunt plate to both sides
+VSS_TOP = (VDBL[1] + 0.45, VDBL[1] + 1.95)
+box("Metal5", -(RISER[1] + 1.6), VSS_TOP[0], RISER[1] + 1.6, VSS_TOP[1])
+
+# Tail cells: two rows of ten under the array on the same pitch, back to back
+# about one substrate tap strip that carries their resistors' VSS ends. Each
+# column's two collectors share one Metal4 strap up to the lower vse strip.
+TAILS = 10
+tail_columns = [(index - (TAILS - 1) / 2) * PITCH for index in range(TAILS)]
+TAIL_Y = -(FAR[1] + 0.4 + 3.13)
+TAIL_RESISTOR = TAIL_Y - 4.95
+TAIL_END = tail_columns[-1] + 3.65
+tap = pcell("ptap1", {"w": f"{2 * TAIL_END - 1.0:.3f}u", "l": "0.78u"})
+resistor_box = pcell("rppd", {"w": devices["xrt1"][1]["w"], "l": devices["xrt1"][1]["l"], "b": 0}).dbbox()
+tap_y = resistor_box.bottom + TAIL_RESISTOR - 0.4 - tap.dbbox().top
+top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(-tap.dbbox().center().x, tap_y)))
+tap_metal = tap.dbbox().moved(0, tap_y)
+TAP_MID = tap_metal.center().y
+tail_width = microns(devices["xrt1"][1]["w"])
+
+
+def tail_row(first, flip):
+    def fy(value):
+        return 2 * TAP_MID - value if flip else value
+
+    for index, x in enumerate(tail_columns):
+        number = first + index
+        device(f"xqt{number}", x, fy(TAIL_Y), mirror=flip)
+        box("Metal1", x - COLLECTOR_HALF, fy(TAIL_Y + 1.01), x + COLLECTOR_HALF, fy(TAIL_Y + 1.75))
+        stack("Metal1", "Metal4", x, fy(TAIL_Y + 1.40), columns=3, rows=2)
+
+        # emitter down to its own rppd, the resistor's far head on the tap strip
+        resistor = f"xrt{number}"
+        device(resistor, x - tail_width / 2, fy(TAIL_RESISTOR), mirror=flip)
+        near, far = sorted(pins(resistor), key=lambda pad: abs(pad.center().y - fy(TAIL_Y)))
+        box("Metal2", x - 0.5, near.center().y, x + 0.5, fy(TAIL_Y))
+        stack("Metal1", "Metal2", x, near.center().y, columns=2, rows=1)
+        box("Metal1", far.left, far.center().y, far.right, TAP_MID)
+        label("Metal2", f"et{number}", x, (near.center().y + fy(TAIL_Y)) / 2 - (0 if flip else 1.0))
+    # vtail strip along the base bars
+    box("Metal1", -TAIL_END, fy(TAIL_Y - 2.1), TAIL_END, fy(TAIL_Y - 1.02))
+    return fy(TAIL_Y - 1.56)
+
+
+vtail_upper = tail_row(1, False)
+vtail_lower = tail_row(TAILS + 1, True)
+box("Metal1", -TAIL_END + 0.5, tap_metal.bottom, TAIL_END - 0.5, tap_metal.top)
+label("Metal1", "vss", 0.0, TAP_MID)
+LOWER_COLLECTOR = 2 * TAP_MID - (TAIL_Y + 1.75)
+BOTTOM = 2 * TAP_MID - (TAIL_Y + 3.13)
+for x in tail_columns:
+    box("Metal4", x - 0.45, LOWER_COLLECTOR, x + 0.45, -STRIP[0])
+
+# Bypass of vse: the tail straps and the lower strip stitch to a Metal5 plane,
+# the capacitor's bottom plate; its top plate goes out to VSS stacks on the tap
+# strip beyond the plane.
+bypass = microns(devices["xcse"][1]["w"])
+PLANE = bypass / 2 + 1.0
+BYPASS_Y = (LOWER_COLLECTOR + 0.5 - STRIP[0]) / 2 - bypass / 2
+box("Metal5", -PLANE, LOWER_COLLECTOR, PLANE, -STRIP[0])
+device("xcse", -bypass / 2, BYPASS_Y)
 for x in HALF_PITCHES:
-    if x != 0:
-        stack("Metal4", "Metal5", x, -VSS_MID, columns=9, rows=3)
+    if abs(x) < PLANE - 1.0:
+        stack("Metal4", "Metal5", x, -STRIP_MID, columns=9, rows=3)
+for x in tail_columns:
+    if abs(x) < PLANE - 0.6:
+        stack("Metal4", "Metal5", x, LOWER_COLLECTOR + 1.0, columns=2, rows=2)
+VSS_X = (tail_columns[-3] + tail_columns[-2]) / 2
+for x_side in (-1, +1):
+    stack("Metal1", "TopMetal1", x_side * VSS_X, TAP_MID, columns=2, rows=2, top_cuts=2)
+    box("TopMetal1", x_side * (VSS_X + 1.2), TAP_MID - 1.2, x_side * (bypass / 2 - 1.0), TAP_MID + 1.2)
 
-# feed resistor under the cap, vcc on its lower head
+# Input capacitors at the bottom corners: the bottom plate (Metal5) meets the
+# riser, the top plate runs out to the port on the bottom edge, the side that
+# faces the amplifier.
+CAP_INNER = RISER[1] + 1.9
+for x_side, name, port in ((-1, "xcinp", "inp"), (+1, "xcinn", "inn")):
+    size = microns(devices[name][1]["w"])
+    height = microns(devices[name][1]["l"])
+    inner = x_side * CAP_INNER
+    outer = inner + x_side * size
+    device(name, min(inner, outer), BOTTOM)
+    box("Metal5", x_side * RISER[0], RISER_BOTTOM - 1.5, inner + x_side * 2.0, RISER_BOTTOM + 1.5)
+    for y in (RISER_BOTTOM - 0.6, RISER_BOTTOM + 0.6):
+        stack("Metal3", "Metal5", x_side * sum(RISER) / 2, y, columns=3, rows=2)
+    pad_x = inner + x_side * 0.3
+    pad_y = BOTTOM - 2.3
+    box("TopMetal1", inner + x_side * 0.53, pad_y - 1.05, inner + x_side * 2.55, BOTTOM + 1.5)
+    box("TopMetal1", pad_x - x_side * 1.05, pad_y - 1.05, inner + x_side * 2.55, pad_y + 1.05)
+    stack("Metal2", "TopMetal1", pad_x, pad_y, columns=3, rows=3)
+    label("Metal2", port, pad_x, pad_y)
+BOTTOM_EDGE = BOTTOM - 3.35
+
+# vtail on the left and VSS on the right, each a Metal2 column from the tail
+# rows up to the top side
+SIDE_X = RISER[1] + 0.8
+box("Metal2", -SIDE_X - 0.5, BOTTOM_EDGE, -SIDE_X + 0.5, VSS_TOP[1] + 4.5)
+for y in (vtail_upper, vtail_lower):
+    box("Metal1", -SIDE_X - 0.5, y - 0.54, -TAIL_END, y + 0.54)
+    stack("Metal1", "Metal2", -SIDE_X, y, columns=2, rows=2)
+label("Metal2", "vtail", -SIDE_X, BOTTOM_EDGE + 0.5)
+box("Metal2", SIDE_X - 0.5, TAP_MID - 0.4, SIDE_X + 0.5, VSS_TOP[1])
+box("Metal1", TAIL_END - 0.5, tap_metal.bottom, SIDE_X + 0.5, tap_metal.top)
+stack("Metal1", "Metal2", SIDE_X, TAP_MID, columns=2, rows=1)
+stack("Metal2", "Metal5", SIDE_X, sum(VSS_TOP) / 2, columns=2, rows=3)
+
+# Feed capacitor and resistor on the left. The feed coil lands on the top edge
+# at vfeed, on the capacitor's top plate, and at col.
+feed = microns(devices["xcfeed"][1]["w"])
+feed_height = microns(devices["xcfeed"][1]["l"])
+FEED_RIGHT = -(SIDE_X + 1.5)
+FEED_TOP = TOP_EDGE - 3.2
+FEED_BOTTOM = FEED_TOP - feed_height
+device("xcfeed", FEED_RIGHT - feed, FEED_BOTTOM)
+VFEED_X = FEED_RIGHT - 1.5
+box("TopMetal1", VFEED_X - 1.05, FEED_TOP - 2.0, VFEED_X + 1.05, TOP_EDGE)
+stack("Metal2", "TopMetal1", VFEED_X, TOP_EDGE - 1.05, columns=3, rows=3)
+label("Metal2", "vfeed", VFEED_X, TOP_EDGE - 1.05)
+box("Metal5", -(RISER[1] + 1.6), VSS_TOP[0], FEED_RIGHT - 1.0, VSS_TOP[1])
+
 resistor_width = microns(devices["xrfeed"][1]["w"])
 resistor_length = microns(devices["xrfeed"][1]["l"])
+FEED_CENTRE = FEED_RIGHT - feed / 2
 FEED_STACK_Y = FEED_BOTTOM - 1.65
 RFEED_Y = FEED_STACK_Y - 1.2 - resistor_length
-device("xrfeed", -resistor_width / 2, RFEED_Y)
-stack("Metal1", "TopMetal1", 0, FEED_STACK_Y, columns=16, rows=2)
-box("TopMetal1", -3, FEED_STACK_Y, 3, FEED_BOTTOM + 1)
-box("Metal1", -resistor_width / 2, RFEED_Y + resistor_length + 0.2,
-    resistor_width / 2, FEED_STACK_Y + 0.31)
+device("xrfeed", FEED_CENTRE - resistor_width / 2, RFEED_Y)
+stack("Metal1", "TopMetal1", FEED_CENTRE, FEED_STACK_Y, columns=16, rows=2)
+box("TopMetal1", FEED_CENTRE - 3, FEED_STACK_Y, FEED_CENTRE + 3, FEED_BOTTOM + 1)
+box("Metal1", FEED_CENTRE - resistor_width / 2, RFEED_Y + resistor_length + 0.2,
+    FEED_CENTRE + resistor_width / 2, FEED_STACK_Y + 0.31)
+LEFT_EDGE = FEED_RIGHT - feed - 0.6
 VCC_Y = (RFEED_Y - 2.4, RFEED_Y - 0.2)
-box("Metal1", -resistor_width / 2, VCC_Y[0], resistor_width / 2, VCC_Y[1])
-label("Metal1", "vcc", 0, sum(VCC_Y) / 2)
+box("Metal1", LEFT_EDGE, VCC_Y[0], FEED_CENTRE + resistor_width / 2, VCC_Y[1])
+label("Metal1", "vcc", LEFT_EDGE + 0.5, sum(VCC_Y) / 2)
+
+# vdbl: a diode from vfeed and a tail cell under it, top left
+CELL_Y = VSS_TOP[1] + 0.5 + 3.58
+SINK_X = -(SIDE_X - 4.8)
+BUF_X = SINK_X + PITCH
+device("xqsink", SINK_X, CELL_Y)
+device("xqbuf", BUF_X, CELL_Y)
+ROUTE = 2.45
+
+# sink: base to the vtail column, collector down to the vdbl line on Metal2
+box("Metal1", -SIDE_X - 0.5, CELL_Y - 1.26, SINK_X + BASE_HALF, CELL_Y - 1.02)
+box("Metal1", -SIDE_X - 0.5, CELL_Y - 1.5, -SIDE_X + 0.5, CELL_Y - 0.78)
+stack("Metal1", "Metal2", -SIDE_X, CELL_Y - 1.14, columns=2, rows=1)
+box("Metal1", SINK_X - COLLECTOR_HALF, CELL_Y + 1.01, SINK_X + ROUTE + 0.35, CELL_Y + 1.25)
+box("Metal1", SINK_X + ROUTE - 0.35, CELL_Y + 0.85, SINK_X + ROUTE + 0.35, CELL_Y + 1.45)
+stack("Metal1", "Metal2", SINK_X + ROUTE, CELL_Y + 1.15, columns=1, rows=2)
+box("Metal2", SINK_X + ROUTE - 0.3, sum(VDBL) / 2, SINK_X + ROUTE + 0.3, CELL_Y + 1.45)
+stack("Metal1", "Metal2", SINK_X + ROUTE, sum(VDBL) / 2, columns=1, rows=2)
+
+# sink emitter up to its resistor, whose far head drops onto the feed
+# capacitor's bottom plate (VSS)
+sink_width = microns(devices["xresink"][1]["w"])
+device("xresink", SINK_X - sink_width / 2, CELL_Y + 4.3)
+near, far = sorted(pins("xresink"), key=lambda pad: abs(pad.center().y - CELL_Y))
+box("Metal2", SINK_X - 0.5, CELL_Y, SINK_X + 0.5, near.center().y)
+stack("Metal1", "Metal2", SINK_X, near.center().y, columns=2, rows=1)
+box("Metal1", FEED_RIGHT - 1.0, far.bottom - 0.2, far.right, far.top + 0.2)
+stack("Metal1", "Metal5", FEED_RIGHT - 0.4, far.center().y, columns=2, rows=2)
+label("Metal2", "esink", SINK_X, CELL_Y + 2.0)
+
+# diode: collector and base joined on its right, to vfeed over TopMetal1;
+# emitter down to the vdbl line
+JOIN = BUF_X + ROUTE
+box("Metal1", BUF_X - COLLECTOR_HALF, CELL_Y + 1.01, JOIN + 0.3, CELL_Y + 1.25)
+box("Metal1", BUF_X - BASE_HALF, CELL_Y - 1.26, JOIN + 0.3, CELL_Y - 1.02)
+box("Metal1", JOIN - 0.3, CELL_Y - 1.26, JOIN + 0.3, CELL_Y + 1.25)
+stack("Metal1", "TopMetal1", JOIN, CELL_Y, columns=2, rows=2, top_cuts=1)
+box("TopMetal1", FEED_RIGHT - 1.0, FEED_TOP - 4.0, JOIN + 0.9, FEED_TOP - 2.0)
+box("TopMetal1", JOIN - 0.9, CELL_Y - 0.9, JOIN + 0.9, FEED_TOP - 2.0)
+box("Metal2", BUF_X - 0.5, sum(VDBL) / 2, BUF_X + 0.5, CELL_Y)
+stack("Metal1", "Metal2", BUF_X, sum(VDBL) / 2, columns=2, rows=2)
+
+# vdbl bypass on the right, its bottom plate on the top VSS strap
+dbl_cap = microns(devices["xcdbl"][1]["w"])
+DBL_CAP_X = 6.5
+device("xcdbl", DBL_CAP_X, VSS_TOP[0])
+box("Metal5", DBL_CAP_X - 0.6, VSS_TOP[0], DBL_CAP_X + dbl_cap + 0.6, VSS_TOP[1])
+TAB_X = DBL_CAP_X + dbl_cap + 2.6
+box("TopMetal1", DBL_CAP_X + dbl_cap - 2.0, VDBL[0], TAB_X + 1.0, VSS_TOP[1] + 3.0)
+stack("Metal1", "TopMetal1", TAB_X, sum(VDBL) / 2, columns=2, rows=2, top_cuts=1)
 
 # every schematic device drawn exactly once
-missing = sorted(set(devices) - placed)
+missing = sorted(set(devices) - set(placed))
 if missing:
     failures.append("not drawn: " + " ".join(missing))
 if failures:

@@ -190,34 +190,96 @@ wiring (amp block bench). The drive at ss corners fell to 0.25 V.
 
 ## Doubler
 
-**Node impedance too high.** The series capacitor alone with an 85 pH coil put 57 ohm at the
-node, 0.40 V of swing and 3.03 V of peak VCE at ff_cold. Fix: a 20 fF shunt capacitor and an
-8 um series capacitor bring the node to 50 ohm.
+The doubler holds its own average current. Its 16 cells (8 a side, 8 ohm of rsil
+under each emitter) share one emitter node, vse, and 20 tail cells on vtail, the
+same cell as every other tail, pull 100 x IREF out of it. The cells then act as
+followers onto vse, which rides about one VBE under the peak of the bases, so the
+average current stays a ratio of IREF whatever the drive, the base bias or the
+cells' temperature, and the conversion moves with the drive only as the
+conduction angle does. A 1.2 pF cap_cmim on a Metal5 plane under the tail rows
+holds vse at 61 GHz, where the two sides' currents add (at 30.5 GHz they cancel
+there). vdbl only sets headroom now: a diode from vfeed puts it one VBE under
+vfeed, and a tail cell sinks 0.5 mA from it, so vse lands 0.46 to 0.72 V over the
+corners. With vtail at 0 V every path from VCC to VSS in the block runs through
+an off tail cell.
 
-**30 GHz rejection short at wcs.** A 70 pH feed coil gave 9.7 dB of rejection at wcs. Fix:
-65 pH gives at least 10.5 dB.
+Figures below are `signoff run signoff/dbl.toml` on the extracted block, unless a
+line says scratch run (schematic, 1.5 ns, 50 ohm drive a side, no thermal preset,
+18 tails unless stated).
 
-**vdbl at 0.58 V is too low.** It gives about 4.5 mA of I2, roughly 4 dB short. The doubler
-needs 0.625 V at tt.
+| Figure (extracted, dbl_block and dbl_hold) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| output at 0.35 V drive (dBm) | +1.11 | +0.05 | -0.98 | +3.05 |
+| output at 0.25 V drive (dBm) | -1.11 | -2.06 | -3.28 | +0.93 |
+| output at 0.40 V drive (dBm) | +1.84 | +0.74 | -0.23 | +3.75 |
+| output change, 0.25 to 0.40 V (dB) | 2.95 | 2.80 | 3.04 | 2.82 |
+| DC current from VCC (mA) | 10.14 | 9.07 | 8.78 | 11.34 |
+| peak current a cell at 0.35 V (mA) | 2.15 | 1.94 | 1.82 | 2.49 |
+| peak VCE of a cell at 0.35 V (V) | 1.94 | 1.97 | 1.76 | 2.12 |
+| vse (V) | 0.66 | 0.46 | 0.63 | 0.72 |
+| cells' rise over ambient (K) | 9.0 | 8.9 | 8.0 | 9.7 |
 
-**Thermal settling in the drive sweep.** The 4.9 ns thermal time constant of a cell would need
-20 ns per drive step. Fix: each cell's thermal node starts from an .ic iterated with the drive
-amplitude.
+The limit of the held-output row, 3.5 dB for drive from 0.25 to 0.40 V, is what
+is left of the 8 dB window between -3 dBm at the slow corners and +5 dBm at
+ff_cold once the corners at equal drive (4.0 dB from ss_hot to ff_cold at 0.35 V)
+are taken out, with 0.5 dB to spare.
 
-**The collectors passed 3 V at ff_cold.** The tied collectors swing about VCC plus 0.4 V, and
-VCC is 2.625 V there (3.04 V at 0.3 dBm in the drive sweep). Fix: the feed coil returns to VCC
-through 33 ohm, bypassed, so the collectors sit about 0.3 V lower at full drive; 2.86 V at
-+2 dBm.
+Sensitivities of the output at tt, 0.34 V drive (scratch runs, schematic):
 
-**The output rose for 20 ns as the cells warmed.** A doubler cell warms about 10 K with a
-time constant near 10 ns, and class C turns that into about 0.3 dB. Fix, in part: 8 ohm of rsil
-under each emitter, which takes a third off the sensitivity to vdbl and to temperature.
+| | held doubler | doubler with 0.655 V on vdbl through 100 ohm |
+|---|---|---|
+| per dB of drive | 0.72 dB (extracted, dbl_hold) | 3.0 dB (0.25 to 0.40 V) |
 
-**The layout script draws the coupling capacitors at their own size only.** Tried as a planted
-fault, coupling capacitors of 25 x 2.5 um came out of `layout/dbl.py` with both plates on one
-net (the extraction shows a capacitor from inp to inp), so each base sat on its input. LVS
-flags that in a whole run. Not mended: the script is written for the committed 25 x 25 um, and
-the planted model fault is now the feed coil's value.
+**A current loop on vdbl could not be built on vtail alone.** The loop was to sense
+the average current in the feed resistor under VCC and trim vdbl, a node that
+sits 0.6 V over VSS on the cells' base-emitter junctions. With VCC up and vtail
+at 0 V (the IP disabled) every node on the VCC side of such a loop rises to VCC,
+and every way of carrying its correction down to vdbl either conducts into the
+doubler's bases (a follower or a base-collector junction, mA from VCC while
+disabled) or leaves a thin-oxide device across more than 1.32 V (a PMOS source
+whose drain falls to VSS). vtail, the only switched line, sits 0.94 V over VSS,
+too low to bias a follower or a cascode that could carry it. Fix: the tail cells
+hold the current in the emitters. vdbl and vse become VCC-side nodes that float
+with no current when vtail is 0 V, and the block has no loop left to stabilise,
+clamp or wind up.
+
+**A small vse bypass gave more output, through a resonance.** At tt (scratch runs)
+the output rose from +0.77 dBm with 2.4 pF on vse to +1.0 with 1.2 pF and +1.9 with
+0.15 pF, and fell to +0.6 dBm at ff_cold with only the tails' own capacitance
+(+3.6 with 2.4 pF). The peak is a resonance of vse with the cells' emitter
+inductance, which the drawn routes would move and the extraction does not
+model. Fix: 1.2 pF, where the output moves 0.25 dB for a factor of two.
+
+**The output at ss_hot with 0.25 V of drive was short of -3 dBm.** At 0.25 V the
+conduction angle is wide, and the 2f current is about 0.9 of the average current
+at tt. 16 tails gave -3.78 dBm, 18 gave -3.65, 20 give -3.28 (extracted); each
+step costs 1 mA. It stays 0.3 dB under the budget's -3 dBm and 2.7 dB over the
+specification's -6 dBm.
+
+**Thermal presets broke on the extracted netlist.** A deck's `.ic v(xdbl.xqp1.t)`
+reached the signoff run as `xdbl.xqp1_t`, an unknown node, because the rewrite of
+inner names for extracted netlists also rewrites the kit cell's own thermal node,
+which keeps its name there. Fix: the steady benches (dbl_block, dbl_hold,
+dbl_step, dbl_start in `benches/dbl_block.py`) write their own decks through
+signoff's header and netlist. Each group's preset (doubler cells, tails, the
+vdbl diode and sink) is moved to where its node heads over the last 0.2 ns of a
+1.5 ns run, against the cell's 4.88 ns time constant, twice; the third run moves
+the cells by at most 0.21 K. The dbl_drive deck, whose figures are autodbl's
+rows, starts the cells at ambient.
+
+**The input port shorted the base.** With the inp pad 1.3 um under its
+capacitor, the via stack to TopMetal1 met the capacitor's Metal5 bottom plate,
+and LVS found inp on eight bases. Fix: pads 2.3 um off the MIM. TopMetal1's
+1.64 um width and spacing also set the col stub, which leaves the trunk below
+the shunt capacitor.
+
+**vdbl comes down slowly at the enable edge.** Disabled, vdbl floats near
+VCC - VBE (2.10 V at tt). After vtail rises at 0.2 ns the 0.5 mA sink pulls it
+down through its own 0.2 pF and the two 0.94 pF input capacitors, so it reaches
+its settled 1.32 V only after about 4.5 ns (dbl_start, tt), 0.72 to 0.78 V over it
+at first. The current is held all the while, and the output reaches 90 % of its
+settled amplitude at 3.25 ns at tt and ss_cold, before the drive is complete at
+3.5 ns; a faster vdbl would cost another sink.
 
 ## Chain
 
