@@ -23,14 +23,14 @@ FREQUENCY = 30.5e9
 PERIOD = 1 / FREQUENCY
 TAU = 4.88e-9               # rth 11.35 kK/W times cth 0.43 pJ/K of one Nx=1 cell
 STEADY = 1.5e-9
-PASSES = 3
+PASSES = 2
 GROUPS = {
     "cell": [f"xq{side}{index}" for side in "pn" for index in range(1, 9)],
     "tail": [f"xqt{index}" for index in range(1, 21)],
     "diode": ["xqbuf"],
     "sink": ["xqsink"],
 }
-GUESS = {"cell": 8.0, "tail": 3.0, "diode": 3.0, "sink": 3.0}
+GUESS = {"cell": 9.0, "tail": 3.0, "diode": 4.0, "sink": 4.0}
 STEP_SIZE = 0.05            # of the reference, for the step bench
 
 
@@ -87,10 +87,11 @@ SAVED = ["v(xdbl.bp)", "v(xdbl.bn)", "v(xload.out)", "v(col)", "v(xdbl.vse)", "v
 THERMAL = [f"v(xdbl.{names[0]}.t)" for names in GROUPS.values()] + ["v(xdbl.xqn1.t)"]
 
 
-def simulate(env, name, body, stop, step=0.25e-12):
+def simulate(env, name, body, stop, step=0.5e-12):
     folder = Path(env["dir"])
     vectors = SAVED + THERMAL
-    text = (f"doubler {name}\n.include {env['header']}\n.include {env['netlist']}\n{body}\n"
+    # KLU halves a transient of this block, with the same time points
+    text = (f"doubler {name}\n.include {env['header']}\n.include {env['netlist']}\n{body}\n.option klu\n"
             f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave {' '.join(vectors)}\n"
             f"tran {step:g} {stop:g} 0 {step:g}\nwrdata {name}.dat {' '.join(vectors)}\n.endc\n.end\n")
     (folder / f"{name}.sp").write_text(text)
@@ -112,14 +113,18 @@ def base_drive(time, wave, start, periods):
     return abs(spectrum.harmonic(time, (wave["v(xdbl.bp)"] - wave["v(xdbl.bn)"]) / 2, FREQUENCY, start, periods))
 
 
-def steady(env, target, name, extra="", last=STEADY):
+def steady(env, target, name, extra="", last=STEADY, start=None):
     """Runs at a base drive of target volts, thermal presets iterated; the last run's record.
 
-    The last run alone takes extra and lasts last seconds."""
+    The last run alone takes extra and lasts last seconds. Given the state of an
+    earlier call, one run starts from its presets and scales its amplitude."""
     amplitude, rises = 1.66 * target, dict(GUESS)
+    passes = PASSES
+    if start is not None:
+        amplitude, rises, passes = start["amplitude"] * target / start["drive"], dict(start["rises"]), 1
     relax = 1 - math.exp(-(STEADY - 0.1e-9) / TAU)
-    for number in range(PASSES):
-        final = number == PASSES - 1
+    for number in range(passes):
+        final = number == passes - 1
         stop = last if final else STEADY
         body = circuit(sine(amplitude), extra if final else "") + presets(rises)
         time, wave = simulate(env, f"{name}{number}", body, stop)
@@ -131,7 +136,7 @@ def steady(env, target, name, extra="", last=STEADY):
         ends = {group: float(np.mean(wave[f"v(xdbl.{names[0]}.t)"][heated])) for group, names in GROUPS.items()}
         ends["cell"] = (ends["cell"] + float(np.mean(wave["v(xdbl.xqn1.t)"][heated]))) / 2
         moved = abs((ends["cell"] - rises["cell"]) / relax)
-        if number < PASSES - 1:
+        if not final:
             amplitude *= target / drive
             rises = {group: rises[group] + (ends[group] - rises[group]) / relax for group in rises}
     return time, wave, {"drive": drive, "rises": rises, "moved": moved, "amplitude": amplitude}
@@ -169,10 +174,15 @@ def block(env):
 
 def hold(env):
     # output over the drive range that the amplifier gives across the corners
-    low = figures(*steady(env, 0.25, "low")[:2], STEADY - 15 * PERIOD)["p_out_dbm"]
-    high = figures(*steady(env, 0.40, "high")[:2], STEADY - 15 * PERIOD)["p_out_dbm"]
+    # The held current keeps the cells' dissipation nearly the same over the
+    # range, so the high level starts from the low level's presets.
+    time, wave, state = steady(env, 0.25, "low")
+    low = figures(time, wave, STEADY - 15 * PERIOD)["p_out_dbm"]
+    time, wave, upper = steady(env, 0.40, "high", start=state)
+    high = figures(time, wave, STEADY - 15 * PERIOD)["p_out_dbm"]
     report({"p_out_low_dbm": low, "p_out_high_dbm": high, "hold_db": high - low,
-            "hold_db_per_db": (high - low) / (20 * math.log10(0.40 / 0.25))})
+            "hold_db_per_db": (high - low) / (20 * math.log10(upper["drive"] / state["drive"])),
+            "drive_low_v": state["drive"], "drive_high_v": upper["drive"], "thermal_moved_k": upper["moved"]})
 
 
 def step(env):
