@@ -12,6 +12,10 @@ vcol col 0 dc 1.5
 xdbl vcc 0 vtail inp inn col rfout vfeed dbl
 rload rfout 0 50
 
+* The kit's VBIC with self-heating does not find this point at ss_hot without help:
+* 1e-10 S of gmin and 1 Gohm from every node, under 1 uA in all.
+.option gmin=1e-10 rshunt=1e9
+
 .control
 set num_threads=1
 * first at 1 V over the emitters' common node
