@@ -201,34 +201,50 @@ holds vse at 61 GHz, where the two sides' currents add (at 30.5 GHz they cancel
 there). vdbl only sets headroom now: a diode from vfeed puts it one VBE under
 vfeed, and a tail cell sinks 0.5 mA from it, so vse lands 0.46 to 0.72 V over the
 corners. With vtail at 0 V every path from VCC to VSS in the block runs through
-an off tail cell.
+an off tail cell. The feed coil is 55 pH, with 10 um of route (a line model)
+at each end, 65 pH at the block's ports.
 
-Figures below are `signoff run signoff/dbl.toml` on the extracted block, unless a
-line says scratch run (schematic, 1.5 ns, 50 ohm drive a side, no thermal preset,
-18 tails unless stated).
+Figures below come from `signoff run signoff/dbl.toml -j 2` (SIGNOFF PASS) on the
+extracted block with the stand-in tail line, the feed coil and its routes, the
+chain's 50 um output line and a 50 ohm source a side, unless a line names a
+scratch run (schematic, 1.5 ns, thermal nodes preset but not iterated).
 
-| Figure (extracted, dbl_block and dbl_hold) | tt | ss_cold | ss_hot | ff_cold |
+| Figure (extracted) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| output at 0.35 V drive (dBm) | +1.11 | +0.05 | -0.98 | +3.05 |
-| output at 0.25 V drive (dBm) | -1.11 | -2.06 | -3.28 | +0.93 |
-| output at 0.40 V drive (dBm) | +1.84 | +0.74 | -0.23 | +3.75 |
-| output change, 0.25 to 0.40 V (dB) | 2.95 | 2.80 | 3.04 | 2.82 |
-| DC current from VCC (mA) | 10.14 | 9.07 | 8.78 | 11.34 |
-| peak current a cell at 0.35 V (mA) | 2.15 | 1.94 | 1.82 | 2.49 |
-| peak VCE of a cell at 0.35 V (V) | 1.94 | 1.97 | 1.76 | 2.12 |
-| vse (V) | 0.66 | 0.46 | 0.63 | 0.72 |
-| cells' rise over ambient (K) | 9.0 | 8.9 | 8.0 | 9.7 |
+| output at 0.35 V drive (dBm), dbl_block | +1.77 | +0.74 | -0.30 | +3.67 |
+| output at 0.25 V drive (dBm), dbl_hold | -0.45 | -1.39 | -2.61 | +1.60 |
+| output at 0.40 V drive (dBm), dbl_hold | +2.51 | +1.46 | +0.48 | +4.34 |
+| output change, 0.25 to 0.40 V (dB), dbl_hold | 2.96 | 2.85 | 3.10 | 2.74 |
+| VCC current (mA), dbl_block | 10.15 | 9.08 | 8.79 | 11.34 |
+| peak current a cell at 0.35 V (mA), dbl_block | 2.38 | 2.12 | 1.97 | 2.83 |
+| peak VCE of a cell at 0.35 V (V), dbl_block | 1.97 | 2.00 | 1.79 | 2.15 |
+| vse (V), dbl_block | 0.66 | 0.46 | 0.63 | 0.72 |
+| cells' rise over ambient (K), dbl_block | 9.3 | 9.2 | 8.6 | 9.7 |
+| 30.5 GHz spur at 0.35 V (dBc), dbl_block | -53.4 | -52.0 | -49.7 | -56.6 |
+| overshoot on a 5 % reference step (%), dbl_step | 0.18 | 0.20 | 0.29 | 0.16 |
+| settling of that step within 5 % (ns), dbl_step | 1.20 | 1.32 | 1.35 | 1.04 |
+| cold start: peak current a cell (mA), dbl_start | 2.37 | 2.11 | 1.96 | 2.85 |
+| cold start: output at 90 % of settled (ns), dbl_start | 3.25 | 3.25 | 3.32 | 3.22 |
+| match loss at 61 GHz (dB), dbl_match | 0.90 | 0.86 | 0.86 | 0.97 |
+| 30.5 GHz rejection of the match (dB), dbl_match | 14.9 | 13.8 | 13.6 | 16.3 |
 
 The limit of the held-output row, 3.5 dB for drive from 0.25 to 0.40 V, is what
 is left of the 8 dB window between -3 dBm at the slow corners and +5 dBm at
 ff_cold once the corners at equal drive (4.0 dB from ss_hot to ff_cold at 0.35 V)
-are taken out, with 0.5 dB to spare.
+are taken out, with 0.5 dB to spare. There is no loop in the block, so the step
+row, at most 23 % of overshoot (a second-order loop at 45 degrees of margin),
+checks that the tail line and vse settle the held current without ringing.
 
-Sensitivities of the output at tt, 0.34 V drive (scratch runs, schematic):
+Sensitivities of the output at tt and 0.34 V of drive, scratch runs. The old
+doubler is the previous revision on the previous bias block, its vdbl from the
+bias block's divider; the kelvin figure presets the doubler cells' thermal
+nodes 10 K higher, which they keep to within about a quarter over the run.
 
-| | held doubler | doubler with 0.655 V on vdbl through 100 ohm |
+| Output per | held doubler | previous doubler |
 |---|---|---|
-| per dB of drive | 0.72 dB (extracted, dbl_hold) | 3.0 dB (0.25 to 0.40 V) |
+| dB of drive (0.25 to 0.40 V) | 0.67 dB (0.72 extracted, dbl_hold) | 2.08 dB |
+| % of IREF (90 to 110 uA) | 0.045 dB | 0.072 dB |
+| kelvin of the doubler cells | -0.006 dB | +0.022 dB |
 
 **A current loop on vdbl could not be built on vtail alone.** The loop was to sense
 the average current in the feed resistor under VCC and trim vdbl, a node that
@@ -252,20 +268,32 @@ model. Fix: 1.2 pF, where the output moves 0.25 dB for a factor of two.
 
 **The output at ss_hot with 0.25 V of drive was short of -3 dBm.** At 0.25 V the
 conduction angle is wide, and the 2f current is about 0.9 of the average current
-at tt. 16 tails gave -3.78 dBm, 18 gave -3.65, 20 give -3.28 (extracted); each
-step costs 1 mA. It stays 0.3 dB under the budget's -3 dBm and 2.7 dB over the
-specification's -6 dBm.
+at tt. In scratch runs 16 tails gave -3.78 dBm and 18 gave -3.65; 20 tails gave
+-3.28 dBm extracted with the 70 pH coil of the schematic. Fix: 20 tails, each
+step of two costing 1 mA, and the match re-centred (next entry), -2.61 dBm.
+
+**Extraction put the match off centre.** With the 70 pH coil that centred the
+schematic, the extracted col node read 44 - j25 ohm at 61 GHz, and the match's
+rejection at 30.5 GHz fell to 9.5 dB at ss_hot. Fix: 55 pH, for 50 to 60 ohm
+and -11 to +3 ohm at col over the corners, with 0.86 to 0.97 dB of loss; the
+output at 0.35 V rose 0.7 dB at tt and ss_hot. 50 pH centred tt exactly but
+took the loss to 1.05 dB at ff_cold.
 
 **Thermal presets broke on the extracted netlist.** A deck's `.ic v(xdbl.xqp1.t)`
 reached the signoff run as `xdbl.xqp1_t`, an unknown node, because the rewrite of
 inner names for extracted netlists also rewrites the kit cell's own thermal node,
 which keeps its name there. Fix: the steady benches (dbl_block, dbl_hold,
 dbl_step, dbl_start in `benches/dbl_block.py`) write their own decks through
-signoff's header and netlist. Each group's preset (doubler cells, tails, the
-vdbl diode and sink) is moved to where its node heads over the last 0.2 ns of a
-1.5 ns run, against the cell's 4.88 ns time constant, twice; the third run moves
-the cells by at most 0.21 K. The dbl_drive deck, whose figures are autodbl's
-rows, starts the cells at ambient.
+signoff's header and netlist. A 1.5 ns run sets the drive and moves each group's
+preset (doubler cells, tails, the vdbl diode and sink) to where its node heads
+over the last 0.2 ns, against the cell's 4.88 ns time constant; the measured run
+then moves the cells by at most 0.39 K (0.68 K for the upper level of dbl_hold,
+which starts from the lower level's presets). The dbl_drive deck, whose figures
+are autodbl's rows, starts the cells at ambient.
+
+**The sign-off run took 22 minutes.** Three thermal passes a figure at a 0.25 ps
+step, with the cold start's 7 ns run, took 1338 s of spec time on two jobs. Fix:
+KLU, a 0.5 ps step and two passes, 252 s; at tt the output moved 0.1 dB.
 
 **The input port shorted the base.** With the inp pad 1.3 um under its
 capacitor, the via stack to TopMetal1 met the capacitor's Metal5 bottom plate,
@@ -275,11 +303,43 @@ the shunt capacitor.
 
 **vdbl comes down slowly at the enable edge.** Disabled, vdbl floats near
 VCC - VBE (2.10 V at tt). After vtail rises at 0.2 ns the 0.5 mA sink pulls it
-down through its own 0.2 pF and the two 0.94 pF input capacitors, so it reaches
-its settled 1.32 V only after about 4.5 ns (dbl_start, tt), 0.72 to 0.78 V over it
+down through its own 0.3 pF and the two 0.94 pF input capacitors, so it reaches
+its settled 1.32 V only after about 4.5 ns (dbl_start, tt), 0.72 to 0.82 V over it
 at first. The current is held all the while, and the output reaches 90 % of its
 settled amplitude at 3.25 ns at tt and ss_cold, before the drive is complete at
 3.5 ns; a faster vdbl would cost another sink.
+
+The entries below come from the previous revision, whose bases sat on a fixed
+fraction of the bias line.
+
+**Node impedance too high.** The series capacitor alone with an 85 pH coil put 57 ohm at the
+node, 0.40 V of swing and 3.03 V of peak VCE at ff_cold. Fix: a 20 fF shunt capacitor and an
+8 um series capacitor bring the node to 50 ohm.
+
+**30 GHz rejection short at wcs.** A 70 pH feed coil gave 9.7 dB of rejection at wcs. Fix:
+65 pH gives at least 10.5 dB.
+
+**vdbl at 0.58 V is too low.** It gives about 4.5 mA of I2, roughly 4 dB short. The doubler
+needs 0.625 V at tt.
+
+**Thermal settling in the drive sweep.** The 4.9 ns thermal time constant of a cell would need
+20 ns per drive step. Fix: each cell's thermal node starts from an .ic iterated with the drive
+amplitude.
+
+**The collectors passed 3 V at ff_cold.** The tied collectors swing about VCC plus 0.4 V, and
+VCC is 2.625 V there (3.04 V at 0.3 dBm in the drive sweep). Fix: the feed coil returns to VCC
+through 33 ohm, bypassed, so the collectors sit about 0.3 V lower at full drive; 2.86 V at
++2 dBm.
+
+**The output rose for 20 ns as the cells warmed.** A doubler cell warms about 10 K with a
+time constant near 10 ns, and class C turns that into about 0.3 dB. Fix, in part: 8 ohm of rsil
+under each emitter, which takes a third off the sensitivity to vdbl and to temperature.
+
+**The layout script draws the coupling capacitors at their own size only.** Tried as a planted
+fault, coupling capacitors of 25 x 2.5 um came out of `layout/dbl.py` with both plates on one
+net (the extraction shows a capacitor from inp to inp), so each base sat on its input. LVS
+flags that in a whole run. Not mended: the script is written for the committed 25 x 25 um, and
+the planted model fault is now the feed coil's value.
 
 ## Chain
 
