@@ -211,6 +211,128 @@ wiring (amp block bench). The drive at ss corners fell to 0.25 V.
 
 ## Doubler
 
+The doubler holds its own average current. Its 16 cells (8 a side, 8 ohm of rsil
+under each emitter) share one emitter node, vse, and 20 tail cells on vtail, the
+same cell as every other tail, pull 100 x IREF out of it. The cells then act as
+followers onto vse, which rides about one VBE under the peak of the bases, so the
+average current stays a ratio of IREF whatever the drive, the base bias or the
+cells' temperature, and the conversion moves with the drive only as the
+conduction angle does. A 1.2 pF cap_cmim on a Metal5 plane under the tail rows
+holds vse at 61 GHz, where the two sides' currents add (at 30.5 GHz they cancel
+there). vdbl only sets headroom now: a diode from vfeed puts it one VBE under
+vfeed, and a tail cell sinks 0.5 mA from it, so vse lands 0.46 to 0.72 V over the
+corners. With vtail at 0 V every path from VCC to VSS in the block runs through
+an off tail cell. The feed coil is 55 pH, with 10 um of route (a line model)
+at each end, 65 pH at the block's ports.
+
+Figures below come from `signoff run signoff/dbl.toml -j 2` (SIGNOFF PASS) on the
+extracted block with the stand-in tail line, the feed coil and its routes, the
+chain's 50 um output line and a 50 ohm source a side, unless a line names a
+scratch run (schematic, 1.5 ns, thermal nodes preset but not iterated).
+
+| Figure (extracted) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| output at 0.35 V drive (dBm), dbl_block | +1.77 | +0.74 | -0.30 | +3.67 |
+| output at 0.25 V drive (dBm), dbl_hold | -0.45 | -1.39 | -2.61 | +1.60 |
+| output at 0.40 V drive (dBm), dbl_hold | +2.51 | +1.46 | +0.48 | +4.34 |
+| output change, 0.25 to 0.40 V (dB), dbl_hold | 2.96 | 2.85 | 3.10 | 2.74 |
+| VCC current (mA), dbl_block | 10.15 | 9.08 | 8.79 | 11.34 |
+| peak current a cell at 0.35 V (mA), dbl_block | 2.38 | 2.12 | 1.97 | 2.83 |
+| peak VCE of a cell at 0.35 V (V), dbl_block | 1.97 | 2.00 | 1.79 | 2.15 |
+| vse (V), dbl_block | 0.66 | 0.46 | 0.63 | 0.72 |
+| cells' rise over ambient (K), dbl_block | 9.3 | 9.2 | 8.6 | 9.7 |
+| 30.5 GHz spur at 0.35 V (dBc), dbl_block | -53.4 | -52.0 | -49.7 | -56.6 |
+| overshoot on a 5 % reference step (%), dbl_step | 0.18 | 0.20 | 0.29 | 0.16 |
+| settling of that step within 5 % (ns), dbl_step | 1.20 | 1.32 | 1.35 | 1.04 |
+| cold start: peak current a cell (mA), dbl_start | 2.37 | 2.11 | 1.96 | 2.85 |
+| cold start: output at 90 % of settled (ns), dbl_start | 3.25 | 3.25 | 3.32 | 3.22 |
+| match loss at 61 GHz (dB), dbl_match | 0.90 | 0.86 | 0.86 | 0.97 |
+| 30.5 GHz rejection of the match (dB), dbl_match | 14.9 | 13.8 | 13.6 | 16.3 |
+
+The limit of the held-output row, 3.5 dB for drive from 0.25 to 0.40 V, is what
+is left of the 8 dB window between -3 dBm at the slow corners and +5 dBm at
+ff_cold once the corners at equal drive (4.0 dB from ss_hot to ff_cold at 0.35 V)
+are taken out, with 0.5 dB to spare. There is no loop in the block, so the step
+row, at most 23 % of overshoot (a second-order loop at 45 degrees of margin),
+checks that the tail line and vse settle the held current without ringing.
+
+Sensitivities of the output at tt and 0.34 V of drive, scratch runs. The old
+doubler is the previous revision on the previous bias block, its vdbl from the
+bias block's divider; the kelvin figure presets the doubler cells' thermal
+nodes 10 K higher, which they keep to within about a quarter over the run.
+
+| Output per | held doubler | previous doubler |
+|---|---|---|
+| dB of drive (0.25 to 0.40 V) | 0.67 dB (0.72 extracted, dbl_hold) | 2.08 dB |
+| % of IREF (90 to 110 uA) | 0.045 dB | 0.072 dB |
+| kelvin of the doubler cells | -0.006 dB | +0.022 dB |
+
+**A current loop on vdbl could not be built on vtail alone.** The loop was to sense
+the average current in the feed resistor under VCC and trim vdbl, a node that
+sits 0.6 V over VSS on the cells' base-emitter junctions. With VCC up and vtail
+at 0 V (the IP disabled) every node on the VCC side of such a loop rises to VCC,
+and every way of carrying its correction down to vdbl either conducts into the
+doubler's bases (a follower or a base-collector junction, mA from VCC while
+disabled) or leaves a thin-oxide device across more than 1.32 V (a PMOS source
+whose drain falls to VSS). vtail, the only switched line, sits 0.94 V over VSS,
+too low to bias a follower or a cascode that could carry it. Fix: the tail cells
+hold the current in the emitters. vdbl and vse become VCC-side nodes that float
+with no current when vtail is 0 V, and the block has no loop left to stabilise,
+clamp or wind up.
+
+**A small vse bypass gave more output, through a resonance.** At tt (scratch runs)
+the output rose from +0.77 dBm with 2.4 pF on vse to +1.0 with 1.2 pF and +1.9 with
+0.15 pF, and fell to +0.6 dBm at ff_cold with only the tails' own capacitance
+(+3.6 with 2.4 pF). The peak is a resonance of vse with the cells' emitter
+inductance, which the drawn routes would move and the extraction does not
+model. Fix: 1.2 pF, where the output moves 0.25 dB for a factor of two.
+
+**The output at ss_hot with 0.25 V of drive was short of -3 dBm.** At 0.25 V the
+conduction angle is wide, and the 2f current is about 0.9 of the average current
+at tt. In scratch runs 16 tails gave -3.78 dBm and 18 gave -3.65; 20 tails gave
+-3.28 dBm extracted with the 70 pH coil of the schematic. Fix: 20 tails, each
+step of two costing 1 mA, and the match re-centred (next entry), -2.61 dBm.
+
+**Extraction put the match off centre.** With the 70 pH coil that centred the
+schematic, the extracted col node read 44 - j25 ohm at 61 GHz, and the match's
+rejection at 30.5 GHz fell to 9.5 dB at ss_hot. Fix: 55 pH, for 50 to 60 ohm
+and -11 to +3 ohm at col over the corners, with 0.86 to 0.97 dB of loss; the
+output at 0.35 V rose 0.7 dB at tt and ss_hot. 50 pH centred tt exactly but
+took the loss to 1.05 dB at ff_cold.
+
+**Thermal presets broke on the extracted netlist.** A deck's `.ic v(xdbl.xqp1.t)`
+reached the signoff run as `xdbl.xqp1_t`, an unknown node, because the rewrite of
+inner names for extracted netlists also rewrites the kit cell's own thermal node,
+which keeps its name there. Fix: the steady benches (dbl_block, dbl_hold,
+dbl_step, dbl_start in `benches/dbl_block.py`) write their own decks through
+signoff's header and netlist. A 1.5 ns run sets the drive and moves each group's
+preset (doubler cells, tails, the vdbl diode and sink) to where its node heads
+over the last 0.2 ns, against the cell's 4.88 ns time constant; the measured run
+then moves the cells by at most 0.39 K (0.68 K for the upper level of dbl_hold,
+which starts from the lower level's presets). The dbl_drive deck, whose figures
+are autodbl's rows, starts the cells at ambient.
+
+**The sign-off run took 22 minutes.** Three thermal passes a figure at a 0.25 ps
+step, with the cold start's 7 ns run, took 1338 s of spec time on two jobs. Fix:
+KLU, a 0.5 ps step and two passes, 252 s; at tt the output moved 0.1 dB.
+
+**The input port shorted the base.** With the inp pad 1.3 um under its
+capacitor, the via stack to TopMetal1 met the capacitor's Metal5 bottom plate,
+and LVS found inp on eight bases. Fix: pads 2.3 um off the MIM. TopMetal1's
+1.64 um width and spacing also set the col stub, which leaves the trunk below
+the shunt capacitor.
+
+**vdbl comes down slowly at the enable edge.** Disabled, vdbl floats near
+VCC - VBE (2.10 V at tt). After vtail rises at 0.2 ns the 0.5 mA sink pulls it
+down through its own 0.3 pF and the two 0.94 pF input capacitors, so it reaches
+its settled 1.32 V only after about 4.5 ns (dbl_start, tt), 0.72 to 0.82 V over it
+at first. The current is held all the while, and the output reaches 90 % of its
+settled amplitude at 3.25 ns at tt and ss_cold, before the drive is complete at
+3.5 ns; a faster vdbl would cost another sink.
+
+The entries below come from the previous revision, whose bases sat on a fixed
+fraction of the bias line.
+
 **Node impedance too high.** The series capacitor alone with an 85 pH coil put 57 ohm at the
 node, 0.40 V of swing and 3.03 V of peak VCE at ff_cold. Fix: a 20 fF shunt capacitor and an
 8 um series capacitor bring the node to 50 ohm.
