@@ -1,15 +1,12 @@
 amp_block: cascode amplifier alone, four single-ended 50 ohm ports
 .include circuits/passives.spice
+.include benches/tail_line.spice
 
 vcc vcc 0 {vdd}
 vsense vcc vcc_amp 0
 
-* vtail: a diode-connected cell with its emitter rppd on the 100 uA
-* reference, standing in for the bias block's line, about 0.5 mA a tail cell
-iref vcc vtail dc 100u
-xqref vtail vtail eref 0 npn13G2 Nx=1
-xrref eref 0 0 rppd w=1u l=8.1u b=0
-xcline vtail 0 cap_cmim w=12u l=12u
+* vtail from the stand-in of the bias block's ratio line
+xline vcc vtail 0 tail_line iset={iref}
 
 * vamp one VBE under VCC into a 0.5 mA sink, vcas at VCC through 25 ohm
 xqamp vcc vcc vamp 0 npn13G2 Nx=1
@@ -19,8 +16,7 @@ xrcas vcc vcas 0 rppd w=8u l=0.8u b=0
 
 * amplifier with its load coils and the trap pin's route to VSS
 xamp vcc_amp 0 vtail vamp vcas inp inn outp outn trap amp
-xcoil_p vcc_amp outp 0 coil l=60p q=15 f0=30g
-xcoil_n vcc_amp outn 0 coil l=60p q=15 f0=30g
+xload outp outn vcc_amp 0 load_coils
 xtrap trap 0 0 line len=14u
 
 * doubler stand-in on each output: 0.94 pF coupling into its base node,

@@ -16,13 +16,12 @@ xbias vcc vlogic 0 iref en vtail vbb vamp vcas vdbl ven bias
 * amplifier with its load coils and trap, lines and the doubler with its feed
 * coil and load, as in the chain
 xamp vcc_amp 0 vtail vamp vcas inp inn outp outn trap amp
-xcoil_p vcc_amp outp 0 coil l=60p q=15 f0=30g
-xcoil_n vcc_amp outn 0 coil l=60p q=15 f0=30g
+xload outp outn vcc_amp 0 load_coils
 xtrap trap 0 0 line len=14u
 xline_p outp dblinp 0 line len=50u
 xline_n outn dblinn 0 line len=50u
-xdbl vcc 0 vdbl dblinp dblinn col rfout vfeed dbl
-xfeed vfeed col 0 coil l=65p q=15 f0=60g
+xdbl vcc 0 vtail dblinp dblinn col rfout vfeed dbl
+xfeed col vfeed 0 feed_coil
 rload rfout 0 50
 
 * ports on the inputs and on the collectors, through DC blocks

@@ -52,13 +52,14 @@ FORCED_CODE = os.environ.get("AUTODBL_CODE")
 ROUTE_SCALE = float(os.environ.get("AUTODBL_ROUTE_SCALE", "1"))
 
 BIAS_LINES = {
-    "vtail": "xdut.xfront.vtail",
+    "vtail": "xdut.vtail",
     "vbb": "xdut.xfront.vbb",
     "vamp": "xdut.xfront.vamp",
     "vcas": "xdut.xfront.vcas",
-    "vdbl": "xdut.vdbl",
     "iref": "iref",
 }
+# the doubler's base line only sets its headroom, so it is printed, not held to 1 ns
+VDBL = "xdut.xdbl.vdbl"
 PINS = ("ven", "vtrim1", "vtrim0")
 
 # Bases held by a low impedance, with the DC resistance from the base to a
@@ -68,12 +69,12 @@ LOW_IMPEDANCE_BASES = {
     "vcc": (0, "diode-connected cells of vbb and vamp"),
     "xdut.xfront.basep": (15, "oscillator core, coil to vbb"),
     "xdut.xfront.basen": (15, "oscillator core, coil to vbb"),
-    "xdut.xfront.vtail": (50, "tail cells on the line driver and its pass"),
+    "xdut.vtail": (50, "tail cells on the line driver and its pass"),
     "xdut.xfront.xbuf.basep": (63, "buffer followers, stopper and oscillator load"),
     "xdut.xfront.xbuf.basen": (63, "buffer followers, stopper and oscillator load"),
     "xdut.xfront.vcas": (25, "amplifier cascode, vcas rail"),
-    "xdut.xdbl.bp": (200, "doubler, base feed and vdbl divider"),
-    "xdut.xdbl.bn": (200, "doubler, base feed and vdbl divider"),
+    "xdut.xdbl.bp": (143, "doubler, base feed and vdbl follower"),
+    "xdut.xdbl.bn": (143, "doubler, base feed and vdbl follower"),
 }
 DOUBLER_COLLECTOR = "xdut.col"
 
@@ -90,7 +91,7 @@ rtrim0 trim0_src trim0 1k
 
 # the front end alone, named as in the chain so that device paths agree
 FRONT = f""".subckt trimview vcc vlogic vss iref en trim1 trim0
-xfront vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vdbl autodbl_front route_scale={ROUTE_SCALE:g}
+xfront vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vtail autodbl_front route_scale={ROUTE_SCALE:g}
 .ends trimview
 xdut vcc vlogic 0 iref en trim1 trim0 trimview
 """
@@ -139,7 +140,7 @@ def trim_search(folder, includes, npn, mos):
     frequencies, peaks, headroom = {}, {"vce": {}, "mos": {}}, {}
     reference = ("xdut.xfront.basep", "xdut.xfront.basen")
     tails = [path for path, (_, base, _) in npn.items()
-             if base == "xdut.xfront.vtail" and path.startswith(("xdut.xfront.xosc.", "xdut.xfront.xbuf."))]
+             if base == "xdut.vtail" and path.startswith(("xdut.xfront.xosc.", "xdut.xfront.xbuf."))]
     for code in CODES:
         circuit = SOURCES + trim_levels(code) + front
         saves = " ".join(f"v({net})" for net in devices.nets(npn, mos)) + f" v({reference[0]}) v({reference[1]})"
@@ -216,7 +217,7 @@ def chain_run(folder, includes, name, code, npn, mos, stop, start, preset=None):
     cells = doubler_cells(npn)
     wanted = ["vcc", "vlogic", "rfout", "en", "iref", "xdut.xfront.basep", "xdut.xfront.basen", "xdut.xdbl.bp",
               "xdut.xdbl.bn", "xdut.xfront.colp", "xdut.xfront.coln", "xdut.xfront.ampinp", "xdut.xfront.ampinn",
-              *BIAS_LINES.values()]
+              VDBL, *BIAS_LINES.values()]
     saves = " ".join(f"v({net})" for net in sorted(set(devices.nets(npn, mos)) | set(wanted)))
     saves += " " + " ".join(f"v({path}.t)" for path in sorted(npn))
     saves += " " + " ".join(f"@q.{path}.qnpn13g2[ic]" for path in cells)
@@ -242,7 +243,7 @@ let ivlogic = -i(vlog)
 let icell = vector(length(time)) * 0
 {chr(10).join(f"let icell = (icell ge {current}) * icell + (icell lt {current}) * {current}"
               for current in cell_current.split())}
-wrdata {name}.txt v(rfout) vosc v(en) vcm pdc vdrive vampin vcol ivcc ivlogic icell {lines}
+wrdata {name}.txt v(rfout) vosc v(en) vcm pdc vdrive vampin vcol ivcc ivlogic icell v({VDBL}) {lines}
 * each pin's current from its driver, settled at its level: at the end, and
 * ahead of the enable edge in a cold start
 {chr(10).join(pin_lines(stop))}
@@ -339,14 +340,15 @@ def main():
             break
         preset = targets
 
-    names = ["v(rfout)", "vosc", "v(en)", "vcm", "pdc", "vdrive", "vampin", "vcol", "ivcc", "ivlogic", "icell"]
+    names = ["v(rfout)", "vosc", "v(en)", "vcm", "pdc", "vdrive", "vampin", "vcol", "ivcc", "ivlogic", "icell",
+             f"v({VDBL})"]
     line_names = [f"v({net})" for net in BIAS_LINES.values()]
     time, records = spectrum.read_waveform(folder / f"steady{run}.txt", names + line_names)
-    rfout, vosc, _, vcm, pdc, vdrive, vampin, vcol, ivcc, ivlogic, _ = records[:len(names)]
-    steady_lines = dict(zip(BIAS_LINES, records[len(names):]))
+    rfout, vosc, _, vcm, pdc, vdrive, vampin, vcol, ivcc, ivlogic, _, vdbl = records[:len(names)]
     cold_time, cold_records = spectrum.read_waveform(folder / "cold.txt", names + line_names)
     cold_rfout, cold_vosc, enable_record = cold_records[:3]
     cold_icell = cold_records[names.index("icell")]
+    cold_vdbl = cold_records[names.index(f"v({VDBL})")]
     cold_lines = dict(zip(BIAS_LINES, cold_records[len(names):]))
 
     # steady figures over the last WINDOW of the steady run
@@ -363,7 +365,7 @@ def main():
     cm2f = abs(spectrum.harmonic(time, vcm, 2 * f_osc, start, 2 * periods))
     swings = {name: abs(spectrum.harmonic(time, record, f_osc, start, periods))
               for name, record in (("osc_col_v", vcol), ("amp_in_v", vampin), ("drive_v", vdrive))}
-    vdbl_steady = float(spectrum.uniform(time, steady_lines["vdbl"], start, STEADY_STOP, 0.05e-12)[1].mean())
+    vdbl_steady = float(spectrum.uniform(time, vdbl, start, STEADY_STOP, 0.05e-12)[1].mean())
 
     # cold start against the steady amplitude
     edge = spectrum.edge_time(cold_time, enable_record, 0.5 * float(enable_record[-1]))
@@ -377,7 +379,7 @@ def main():
     bias_settle, line_times = line_settling(cold_time, cold_lines, 1 / f_osc, edge, COLD_STOP)
     _, hold = spectrum.envelope(cold_time, cold_vosc, f_osc, 1, HOLD_FROM, COLD_STOP)
     osc_hold_db = float(np.max(np.abs(20 * np.log10(hold / osc_final))))
-    vdbl_grid, vdbl_average = spectrum.period_average(cold_time, cold_lines["vdbl"], 1 / f_osc, 0.1e-12)
+    vdbl_grid, vdbl_average = spectrum.period_average(cold_time, cold_vdbl, 1 / f_osc, 0.1e-12)
     vdbl_overshoot = float(np.max(vdbl_average)) - vdbl_steady
 
     # stress over both runs; the trim runs leave the amplifier unloaded, so only their MOS peaks count
@@ -417,6 +419,7 @@ def main():
     for name, (settle, value) in line_times.items():
         print(f"{name}_v = {value:.4f}")
         print(f"{name}_settle_ns = {settle * 1e9:.3f}")
+    print(f"vdbl_v = {vdbl_steady:.4f}")
     print(f"vdbl_overshoot_mv = {vdbl_overshoot * 1e3:.2f}")
     print(f"dbl_cell_peak_ma = {float(np.max(cold_icell)) * 1e3:.3f}")
     for name, value in swings.items():

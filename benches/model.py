@@ -148,7 +148,7 @@ echo gcoils $&g
     front = SOURCES + trim_levels(code) + FRONT + "ven en_src 0 {vlogic}\n" + probe
     loss = f"""autodbl model, tank loss with the tails off
 {includes}
-{front}vtailoff xdut.xfront.vtail 0 dc 0
+{front}vtailoff xdut.vtail 0 dc 0
 .control
 ac lin 1 {f_osc:.6g} {f_osc:.6g}
 let g = real({across})
