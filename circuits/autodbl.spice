@@ -1,9 +1,13 @@
 * autodbl top level: blocks, lumped coils and lines
 
-* Colpitts base coils, Q 15 at 30 GHz
-.subckt autodbl_tank basep basen vbb vss
-xlbp basep vbb vss coil l=138p q=15 f0=30g
-xlbn basen vbb vss coil l=138p q=15 f0=30g
+* Colpitts base coils, Q 15 at 30 GHz, each with its route on both ends
+.subckt autodbl_tank basep basen vbb vss lcoil=122p base_route=23.5u vbb_route=11u
+xroutebp basep coilbp vss line len={base_route}
+xlbp coilbp coilvp vss coil l={lcoil} q=15 f0=30g
+xroutevp coilvp vbb vss line len={vbb_route}
+xroutebn basen coilbn vss line len={base_route}
+xlbn coilbn coilvn vss coil l={lcoil} q=15 f0=30g
+xroutevn coilvn vbb vss line len={vbb_route}
 .ends autodbl_tank
 
 * bias, oscillator, buffer and amplifier with its load coils and trap

@@ -85,14 +85,15 @@ xcbe_p basep emitp cap_cmim w=8u l=8u
 xcbe_n basen emitn cap_cmim w=8u l=8u
 
 * emitter capacitors
-* 0.7 pF a side against about 0.14 pF from base to emitter sets the divider that
-* holds the base swing near 0.4 V at 12 mA. The two halves meet at emitmid,
+* 0.51 pF a side against about 0.14 pF from base to emitter sets the divider.
+* 0.7 pF held the base swing lower, but with the coil routes in the tank it left
+* a small-signal loop gain of 1.4 at ss_hot, code 3. The two halves meet at emitmid,
 * which is tied to VSS through about 10 ohm. Without that tie the common mode
 * sees only the tail capacitance at the emitters, resonates near 55-60 GHz and
 * rings at the second harmonic, and with a hard tie it shows negative
 * conductance near 40 GHz.
-xce_p emitp emitmid cap_cmim w=21.5u l=21.5u
-xce_n emitn emitmid cap_cmim w=21.5u l=21.5u
+xce_p emitp emitmid cap_cmim w=18.5u l=18.5u
+xce_n emitn emitmid cap_cmim w=18.5u l=18.5u
 xrcm emitmid vss vss rppd w=20u l=0.5u
 
 * fixed base capacitors, centre codes 1 and 2 around 30.5 GHz
@@ -145,23 +146,66 @@ xrbleed logic vss vss rppd w=0.5u l=58u
 xclogic logic vss cap_cmim w=12u l=12u
 
 * trim inputs
-* 100 kohm pull-downs hold a floating pin at code 0, and with the 1 kohm series
-* resistors they set the inverter inputs 1% under the pin, inside the limit
-* with the ripple that couples back through the inverter gates.
-xrtrimin0 trim0 trimin0 vss rppd w=0.5u l=1.9u
-xrpull0 trimin0 vss vss rppd w=0.5u l=194u
-xrtrimin1 trim1 trimin1 vss rppd w=0.5u l=1.9u
-xrpull1 trimin1 vss vss rppd w=0.5u l=194u
+* 20 kohm in series and 16 straight 49.5 kohm segments to VSS: a pin at 1.32 V
+* draws at most about 1.85 uA (ff_cold), a floating pin reads code 0, and the
+* input gate sees 97.5 % of the pin, which keeps it under 1.32 V while the
+* logic rail is down and the pin is still high.
+xrtrimin0 trim0 trimin0 vss rppd w=0.5u l=38.5u
+xrpull0_1 trimin0 pull0_1 vss rppd w=0.5u l=96u
+xrpull0_2 pull0_1 pull0_2 vss rppd w=0.5u l=96u
+xrpull0_3 pull0_2 pull0_3 vss rppd w=0.5u l=96u
+xrpull0_4 pull0_3 pull0_4 vss rppd w=0.5u l=96u
+xrpull0_5 pull0_4 pull0_5 vss rppd w=0.5u l=96u
+xrpull0_6 pull0_5 pull0_6 vss rppd w=0.5u l=96u
+xrpull0_7 pull0_6 pull0_7 vss rppd w=0.5u l=96u
+xrpull0_8 pull0_7 pull0_8 vss rppd w=0.5u l=96u
+xrpull0_9 pull0_8 pull0_9 vss rppd w=0.5u l=96u
+xrpull0_10 pull0_9 pull0_10 vss rppd w=0.5u l=96u
+xrpull0_11 pull0_10 pull0_11 vss rppd w=0.5u l=96u
+xrpull0_12 pull0_11 pull0_12 vss rppd w=0.5u l=96u
+xrpull0_13 pull0_12 pull0_13 vss rppd w=0.5u l=96u
+xrpull0_14 pull0_13 pull0_14 vss rppd w=0.5u l=96u
+xrpull0_15 pull0_14 pull0_15 vss rppd w=0.5u l=96u
+xrpull0_16 pull0_15 vss vss rppd w=0.5u l=96u
+xrtrimin1 trim1 trimin1 vss rppd w=0.5u l=38.5u
+xrpull1_1 trimin1 pull1_1 vss rppd w=0.5u l=96u
+xrpull1_2 pull1_1 pull1_2 vss rppd w=0.5u l=96u
+xrpull1_3 pull1_2 pull1_3 vss rppd w=0.5u l=96u
+xrpull1_4 pull1_3 pull1_4 vss rppd w=0.5u l=96u
+xrpull1_5 pull1_4 pull1_5 vss rppd w=0.5u l=96u
+xrpull1_6 pull1_5 pull1_6 vss rppd w=0.5u l=96u
+xrpull1_7 pull1_6 pull1_7 vss rppd w=0.5u l=96u
+xrpull1_8 pull1_7 pull1_8 vss rppd w=0.5u l=96u
+xrpull1_9 pull1_8 pull1_9 vss rppd w=0.5u l=96u
+xrpull1_10 pull1_9 pull1_10 vss rppd w=0.5u l=96u
+xrpull1_11 pull1_10 pull1_11 vss rppd w=0.5u l=96u
+xrpull1_12 pull1_11 pull1_12 vss rppd w=0.5u l=96u
+xrpull1_13 pull1_12 pull1_13 vss rppd w=0.5u l=96u
+xrpull1_14 pull1_13 pull1_14 vss rppd w=0.5u l=96u
+xrpull1_15 pull1_14 pull1_15 vss rppd w=0.5u l=96u
+xrpull1_16 pull1_15 vss vss rppd w=0.5u l=96u
+* 120 fF on each input gate: as the logic rail comes up with a pin high, the
+* input PMOS couples the step onto the gate through its 21 kohm source, which
+* took it 60 mV over the pin's 97.5 % at ff_cold.
+xctrim0 trimin0 vss cap_cmim w=9u l=9u
+xctrim1 trimin1 vss cap_cmim w=9u l=9u
 
-* trim inverters, two per bit so that a high pin closes its switch
-xminv0a_n gateb0 trimin0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminv0a_p gateb0 trimin0 logic logic sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xminv0b_n drive0 gateb0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xminv0b_p drive0 gateb0 logic logic sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xminv1a_n gateb1 trimin1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminv1a_p gateb1 trimin1 logic logic sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xminv1b_n drive1 gateb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xminv1b_p drive1 gateb1 logic logic sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* trim inverters, three per bit
+* The input stage is the narrowest pair that the PDK's PCell draws without a
+* dogbone, so the pin sees under 1 fF. The second stage drives the gate filter
+* (a high pin closes its switch), the third the source and drain divider.
+xminv0a_n ntrim0 trimin0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xminv0a_p ntrim0 trimin0 logic logic sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xminv0b_n drive0 ntrim0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv0b_p drive0 ntrim0 logic logic sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xminv0c_n gateb0 drive0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv0c_p gateb0 drive0 logic logic sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv1a_n ntrim1 trimin1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xminv1a_p ntrim1 trimin1 logic logic sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xminv1b_n drive1 ntrim1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv1b_p drive1 ntrim1 logic logic sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xminv1c_n gateb1 drive1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminv1c_p gateb1 drive1 logic logic sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * switch gate filters
 * The switch couples some of the second-harmonic common mode into its gate.
@@ -173,7 +217,9 @@ xrgate1 drive1 gate1 vss rppd w=0.5u l=3.6u
 xcgate1 gate1 vss cap_cmim w=12u l=12u
 
 * decoupling
-xcvbb vbb vss cap_cmim w=30u l=30u
+* vbb is decoupled at each coil's landing, one capacitor a side
+xcvbb_p vbb vss cap_cmim w=13u l=34u
+xcvbb_n vbb vss cap_cmim w=13u l=34u
 xcvcc vcc vss cap_cmim w=30u l=30u
 
 .ends osc

@@ -23,9 +23,9 @@ M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 M1_TEXT, M2_TEXT = (8, 25), (10, 25)
 M1_PIN, M2_PIN = (8, 2), (10, 2)
 
-# The columns run ABBA BAAB from left to right. Both sides then share one
-# centroid, and the mirror about x = 0 turns every p column into an n column.
-SIDES = "pnnpnppn"
+# The columns run nppn pnnp nppn pnnp from left to right. Both sides then share
+# one centroid, and the mirror about x = 0 turns every p column into an n column.
+SIDES = "nppnpnnpnppnpnnp"
 
 # track widths, gaps and offsets, in um
 BASE_TRACK = 0.6
@@ -39,6 +39,8 @@ TM1_DROP_X = 7.5
 
 # Where the tracks of the two sides cross, p turns down at -JOG and n at +JOG.
 JOG = 3.0
+
+STOPPER_VIAS = 10
 
 # via pitch and end cover of the kit's Via1 to Via4
 VIA_PITCH = 0.41
@@ -284,9 +286,10 @@ def build(devices):
     stopper = block.shape_of("xrbase_p")
     stopper_y = y_a - stopper.pins(M1_PIN)[0].center().y
     for name, sign, port in (("xrbase_p", -1, "inp"), ("xrbase_n", 1, "inn")):
-        placed = block.device(name, sign * (pitch + 0.6) - stopper.box.center().x, stopper_y)
+        placed = block.device(name, sign * pitch - stopper.box.center().x, stopper_y)
         bottom, top = placed.pins(M1_PIN)
-        vias = int((bottom.width() - 2 * VIA_COVER + 0.22) / VIA_PITCH)
+        # the via row stays clear of the next column's base via on the same track
+        vias = min(STOPPER_VIAS, int((bottom.width() - 2 * VIA_COVER + 0.22) / VIA_PITCH))
         block.via("Metal1", "Metal3", bottom.center().x, bottom.center().y, columns=vias, rows=1)
         block.label(M1_TEXT, port, top.center().x, top.center().y)
 

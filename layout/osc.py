@@ -21,7 +21,8 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
     "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
     "NWell": (31, 0), "MIM": (36, 0), "PolyRes": (128, 0), "EmWind": (33, 0),
-    "Metal1.text": (8, 25), "Metal2.text": (10, 25),
+    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "TopMetal1.text": (126, 25),
+    "TopMetal2.text": (134, 25),
 }
 PCELLS = {"npn13G2": "npn13G2", "rppd": "rppd", "cap_cmim": "cmim",
           "sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -188,10 +189,19 @@ LOAD_Y = 9.8
 TRIM_Y = 12.8
 TOP_SPINE = TRIM_Y + 13.2
 CAP_Y = -30.8
-BOTTOM_BUS = (CAP_Y - 27.4, CAP_Y - 26.2)
 SPINE_X = 8.0
 RISER_X = 4.8
 SIDES = (("p", -1), ("n", 1))
+
+# Coils land on the left (p) and right (n) edges: each base port, and its own
+# vbb landing 10.5 um under it.
+EDGE = 53.0
+LANDING_DROP = 10.5
+VSS_COLUMN = 50.0
+VBB_RISER = 50.7
+VTAIL_RISER = 37.6
+COLLECTOR_RISER = 26.0
+VCC_STRIP = 4.5
 
 MIRROR_Y = 2  # rotation code that, with the mirror flag, maps x to -x
 R90, R270 = 1, 3
@@ -207,7 +217,7 @@ def channel_y(net):
 
 
 class Channel:
-    """Metal3 tracks above the block, one a net, reached by Metal2 drops at given places."""
+    """Metal3 tracks between the trim bank and the logic, one a net, reached by Metal2 drops."""
 
     def __init__(self, block):
         self.block = block
@@ -305,8 +315,10 @@ def draw_core(block):
             block.via("Metal1", "Metal2", sign * (span - 0.6), sum(vtail_bus(row)) / 2, 2, 2)
     for sign in (-1, 1):
         vbar(block, "Metal2", sign * (span - 0.6), vtail_bus(TAIL_ROWS[1])[0], vtail_bus(TAIL_ROWS[0])[1], 0.8)
-    block.label("Metal1", -20.0, sum(vtail_bus(TAIL_ROWS[0])) / 2, "vtail")
-    block.label("Metal1", -20.0, sum(vss_bus(TAIL_ROWS[0])) / 2, "vss")
+
+    # vtail up the right side to the top edge, where the bias line comes in
+    y = sum(vtail_bus(TAIL_ROWS[0])) / 2
+    block.via("Metal2", "Metal4", VTAIL_RISER, y, 1, 2)
 
     # collector and emitter buses on Metal3, base buses on TopMetal1
     # The base buses sit 8.5 um apart, beyond the 8 um side halo of the
@@ -318,8 +330,11 @@ def draw_core(block):
     hbar(block, "Metal3", -end, 38.9, TRACK["emitn"], TRACK_WIDTH)
     hbar(block, "TopMetal1", -39.6, 37.0, BASE_BUS["p"], 1.64)
     hbar(block, "TopMetal1", -37.0, 39.6, BASE_BUS["n"], 1.64)
-    block.label("Metal2", -10.85, -1.6, "basep")
-    block.label("Metal2", 1.75, -1.6, "basen")
+
+
+def bottom_bus(block):
+    size = block.size("xce_p")
+    return CAP_Y - size - 5.9, CAP_Y - size - 4.7
 
 
 def draw_tank(block):
@@ -336,7 +351,7 @@ def draw_tank(block):
     size = block.size("xce_p")
     block.device("xce_p", -0.8 - size, CAP_Y - size)
     block.device("xce_n", 0.8, CAP_Y - size)
-    block.rect("Metal5", -0.5, CAP_Y - 22.1, 0.5, CAP_Y + 0.6)
+    block.rect("Metal5", -0.5, CAP_Y - size - 0.6, 0.5, CAP_Y + 0.6)
     for side, sign in SIDES:
         x = sign * RISER_X
         block.via("Metal3", "Metal5", x, TRACK["emit" + side], 3, 3)
@@ -346,19 +361,42 @@ def draw_tank(block):
 
     # emitmid to VSS
     width = block.size("xrcm")
-    block.device("xrcm", -width / 2, CAP_Y - 24.4)
+    low = CAP_Y - size
+    block.device("xrcm", -width / 2, low - 2.9)
     bottom, top = block.ends("xrcm")
-    block.rect("Metal1", top.left, top.bottom, top.right, CAP_Y - 22.7)
-    block.rect("Metal5", -width / 2 + 0.2, CAP_Y - 23.5, width / 2 - 0.2, CAP_Y - 22.1)
+    block.rect("Metal1", top.left, top.bottom, top.right, low - 1.2)
+    block.rect("Metal5", -width / 2 + 0.2, low - 2.0, width / 2 - 0.2, low - 0.6)
     for x in (-8.0, -4.5, 4.5, 8.0):
-        block.via("Metal1", "Metal5", x, CAP_Y - 23.15, 3, 2)
-    block.rect("Metal1", bottom.left, BOTTOM_BUS[0] + 0.1, bottom.right, bottom.top)
+        block.via("Metal1", "Metal5", x, low - 1.65, 3, 2)
+    block.rect("Metal1", bottom.left, bottom_bus(block)[0] + 0.1, bottom.right, bottom.top)
 
     # base spines to the trim bank
     # Both start at the lower bus, so each crosses the other side's bus once.
     for side, sign in SIDES:
         block.via("TopMetal1", "TopMetal2", sign * SPINE_X, BASE_BUS[side], 1, 1)
         block.rect("TopMetal2", sign * (SPINE_X - 1.0), BASE_BUS["n"] - 1.0, sign * (SPINE_X + 1.0), TOP_SPINE)
+
+
+def draw_coil_ports(block):
+    """Base ports and vbb landings on the block's left (p) and right (n) edges."""
+    for side, sign in SIDES:
+        bus = BASE_BUS[side]
+        hbar(block, "TopMetal1", sign * 39.0, sign * EDGE, bus, 1.64)
+        block.label("TopMetal1", sign * (EDGE - 0.8), bus, "base" + side)
+
+        # vbb decoupling under each landing, its bottom plate on the VSS column
+        name = f"xcvbb_{side}"
+        width, length = block.size(name, "w"), block.size(name, "l")
+        landing = bus - LANDING_DROP
+        x = -EDGE + 0.6 if sign < 0 else EDGE - 0.6 - width
+        block.device(name, x, landing + 0.81 - length)
+        hbar(block, "TopMetal1", sign * (EDGE - 1.0), sign * EDGE, landing, 1.64)
+        block.label("TopMetal1", sign * (EDGE - 0.8), landing, "vbb")
+        for y in (landing - 8.0, landing - length + 8.0):
+            block.via("Metal2", "Metal5", sign * VSS_COLUMN, y, 2, 3)
+
+        # vbb riser to the top edge, where the bias comes in
+        block.via("TopMetal1", "TopMetal2", sign * VBB_RISER, landing - 2.5, 1, 1)
 
 
 def draw_loads(block):
@@ -371,16 +409,13 @@ def draw_loads(block):
             block.via("Metal2", "Metal3", x, TRACK["col" + side], 1, 2)
             vbar(block, "Metal2", x, TRACK["col" + side], pin.center().y, 0.6)
             block.via("Metal1", "Metal2", x, pin.center().y, 2, 1)
-        block.label("Metal2", sign * 6.3, TRACK["coln"] + 0.9, "col" + side)
 
-    # VCC rail between the loads, on to the decoupling capacitor
+    # VCC rail between the loads, up to the decoupling capacitor on TopMetal2
+    # between the base spines
     rail = LOAD_Y + 1.0
-    block.rect("Metal1", -10.58, LOAD_Y + 0.63, 12.8, LOAD_Y + 1.4)
-    block.label("Metal1", -5.0, rail, "vcc")
-    block.via("Metal1", "Metal3", 12.2, rail, 2, 2)
-    hbar(block, "Metal3", 12.2, 55.0, rail, 0.8)
-    block.via("Metal3", "TopMetal1", 55.0, rail, 3, 3, 2, 2)
-    block.rect("TopMetal1", 55.0, rail - 1.05, 58.0, rail + 1.05)
+    block.rect("Metal1", -10.58, LOAD_Y + 0.63, 10.58, LOAD_Y + 1.4)
+    for sign in (-1, 1):
+        block.via("Metal1", "TopMetal2", sign * 3.5, rail, 2, 2, 1, 1)
 
 
 def draw_trim(block, channel):
@@ -459,130 +494,299 @@ def draw_trim(block, channel):
             channel.pin_drop(f"mid{bit}", far)
 
 
-def draw_decoupling(block, channel):
-    block.device("xcvcc", 57.2, -11.0)
-    block.device("xcvbb", 57.2, -45.0)
-    block.via("Metal2", "TopMetal1", 55.0, -30.0, 3, 3, 2, 2)
-    block.rect("TopMetal1", 55.0, -31.05, 58.0, -28.95)
-    block.label("Metal2", 55.0, -30.0, "vbb")
+def draw_columns(block, channel, top):
+    """VSS columns at both edges, the bottom bus between them, and the collectors down to the bottom edge."""
+    low, high = bottom_bus(block)
+    for sign in (-1, 1):
+        vbar(block, "Metal2", sign * VSS_COLUMN, low, top, 1.0)
+        channel.taps["vss"].append(sign * VSS_COLUMN)
+        block.via("Metal2", "Metal3", sign * VSS_COLUMN, channel_y("vss"), 1, 1)
+    block.rect("Metal1", -VSS_COLUMN - 0.5, low, VSS_COLUMN + 0.5, high)
+    block.rect("Metal2", -VSS_COLUMN - 0.5, low, VSS_COLUMN + 0.5, high)
+    for x in (-45.0, -30.0, -8.0, 8.0, 30.0, 45.0):
+        block.via("Metal1", "Metal2", x, (low + high) / 2, 3, 2)
+    for x in (-40.0, -24.0, 20.0, 36.0):
+        block.tap(x, low + 0.1, width=2)
+    vbar(block, "Metal2", 0.0, low, TRIM_Y + 0.12, 1.0)
 
-    # VSS column between the decoupling and logic capacitors
-    column = 89.7
-    vbar(block, "Metal2", column, BOTTOM_BUS[0], channel_y("vss"), 1.2)
-    channel.taps["vss"].append(column)
-    block.via("Metal2", "Metal3", column, channel_y("vss"), 1, 1)
-    for y in (1.0, -30.0):
-        block.rect("Metal5", 87.5, y - 1.0, 90.3, y + 1.0)
-        block.via("Metal2", "Metal5", column, y, 3, 3)
-
-    for name, y, drop_x, net in (("xclogic", -45.0, 105.9, "logic"),
-                                 ("xcgate0", -29.0, 107.1, "gate0"),
-                                 ("xcgate1", -13.0, 108.3, "gate1")):
-        block.device(name, 92.2, y)
-        middle = y + block.size(name) / 2
-        block.rect("Metal5", column, middle - 1.0, 92.0, middle + 1.0)
-        block.via("Metal2", "Metal5", column, middle, 3, 3)
-        plate = block.pins(name, "TopMetal1")[0]
-        block.rect("TopMetal1", plate.right - 1.0, middle - 1.05, drop_x, middle + 1.05)
-        block.via("Metal2", "TopMetal1", drop_x, middle, 3, 3, 2, 2)
-        channel.drop(net, drop_x, middle)
-
-    # bottom VSS bus, tied to the axis spine and the column
-    block.rect("Metal1", -12.0, BOTTOM_BUS[0], 90.3, BOTTOM_BUS[1])
-    block.rect("Metal2", -12.0, BOTTOM_BUS[0], 90.3, BOTTOM_BUS[1])
-    for x in (-8.0, 6.0, 30.0, 60.0, 86.0):
-        block.via("Metal1", "Metal2", x, sum(BOTTOM_BUS) / 2, 3, 2)
-    for x in (-11.0, 20.0, 45.0, 75.0):
-        block.tap(x, BOTTOM_BUS[0] + 0.1, width=2)
-    vbar(block, "Metal2", 0.0, BOTTOM_BUS[0], TRIM_Y + 0.12, 1.0)
+    # collectors on Metal4, past the tails and emitter capacitors to the bottom edge
+    bottom = low - 1.8
+    for side, sign in SIDES:
+        x = sign * COLLECTOR_RISER
+        block.via("Metal3", "Metal4", x, TRACK["col" + side], 2, 2)
+        vbar(block, "Metal4", x, bottom, TRACK["col" + side] + 0.3, 1.0)
+        block.via("Metal2", "Metal4", x, bottom + 0.4, 2, 2)
+        block.label("Metal2", x, bottom + 0.4, "col" + side)
 
 
-INVERTERS = [("0a", 111.5, "trimin0", "gateb0"), ("0b", 114.5, "gateb0", "drive0"),
-             ("1a", 117.5, "trimin1", "gateb1"), ("1b", 120.5, "gateb1", "drive1")]
-PMOS_Y = 4.0
-LOGIC_RAIL = (8.6, 9.1)
-VSS_RAIL = (-1.3, -0.8)
+# Trim logic band over the channel, three inverters a bit: x, input and output nets
+LOGIC_Y = 44.5
+INVERTERS = [("0a", -12.0, "trimin0", "ntrim0"), ("0b", -9.0, "ntrim0", "drive0"),
+             ("0c", -6.0, "drive0", "gateb0"), ("1a", -3.0, "trimin1", "ntrim1"),
+             ("1b", 0.0, "ntrim1", "drive1"), ("1c", 3.0, "drive1", "gateb1")]
+PMOS_Y = LOGIC_Y + 4.0
+TRIM_CAP_X = 41.5
+LOGIC_RAIL = (LOGIC_Y + 8.6, LOGIC_Y + 9.1)
+VSS_RAIL = (LOGIC_Y - 1.3, LOGIC_Y - 0.8)
 
 
-def draw_logic(block, channel):
+def draw_logic(block, channel, top):
     # inverters, nmos on the VSS rail and pmos under the logic rail
     for tag, x, net_in, net_out in INVERTERS:
         nmos, pmos = f"xminv{tag}_n", f"xminv{tag}_p"
-        block.device(nmos, x, 0.0)
+        block.device(nmos, x, LOGIC_Y)
         block.device(pmos, x, PMOS_Y)
-        wn = max(r.top for r in block.pins(nmos, "Activ"))
+        wn = max(r.top for r in block.pins(nmos, "Activ")) - LOGIC_Y
         wp = max(r.top for r in block.pins(pmos, "Activ")) - PMOS_Y
-        block.rect("GatPoly", x + 0.34, wn + 0.18, x + 0.47, PMOS_Y - 0.18)
-        block.rect("GatPoly", x - 0.55, 2.85, x + 0.47, 3.15)
-        block.via("GatPoly", "Metal1", x - 0.4, 3.0, 1, 1)
-        block.via("Metal1", "Metal2", x - 0.4, 3.0, 1, 1)
-        block.rect("Metal1", x + 0.07, VSS_RAIL[1], x + 0.23, 0.0)
+        gate_y = LOGIC_Y + 3.0
+        block.rect("GatPoly", x + 0.34, LOGIC_Y + wn + 0.18, x + 0.47, PMOS_Y - 0.18)
+        block.rect("GatPoly", x - 0.55, gate_y - 0.15, x + 0.47, gate_y + 0.15)
+        block.via("GatPoly", "Metal1", x - 0.4, gate_y, 1, 1)
+        block.via("Metal1", "Metal2", x - 0.4, gate_y, 1, 1)
+        block.rect("Metal1", x + 0.07, VSS_RAIL[1], x + 0.23, LOGIC_Y)
         block.rect("Metal1", x + 0.07, PMOS_Y + wp, x + 0.23, LOGIC_RAIL[0])
-        block.via("Metal1", "Metal2", x + 0.66, wn / 2, 1, 2)
+        block.via("Metal1", "Metal2", x + 0.66, LOGIC_Y + wn / 2, 1, 2)
         block.via("Metal1", "Metal2", x + 0.66, PMOS_Y + wp / 2, 1, 2)
-        vbar(block, "Metal2", x + 0.66, wn / 2, PMOS_Y + wp / 2, 0.2)
-        channel.drop(net_out, x + 0.66, PMOS_Y + wp / 2, 0.2)
+        vbar(block, "Metal2", x + 0.66, LOGIC_Y + wn / 2, PMOS_Y + wp / 2, 0.2)
+        if net_out in CHANNEL:
+            channel.drop(net_out, x + 0.66, LOGIC_Y + wn / 2, 0.2)
         if tag.endswith("a"):
-            channel.drop(net_in, x - 0.4, 3.0, 0.2)
+            channel.drop(net_in, x - 0.4, gate_y, 0.2)
         else:
-            hbar(block, "Metal2", x - 3.0 + 0.66, x - 0.4, 3.0, 0.2)
+            hbar(block, "Metal2", x - 3.0 + 0.66, x - 0.4, gate_y, 0.2)
+        # named so that benches can read the trim logic on the extracted netlist
+        block.label("Metal2", x + 0.66, (LOGIC_Y + wn / 2 + PMOS_Y + wp / 2) / 2, net_out)
 
-    block.rect("Metal1", 110.0, VSS_RAIL[0], 123.3, VSS_RAIL[1])
-    block.rect("Metal1", 110.5, LOGIC_RAIL[0], 122.8, LOGIC_RAIL[1])
-    block.rect("NWell", 110.8, PMOS_Y - 0.31, 122.0, 10.9)
-    block.insert(block.pcell("ntap1", {"w": "1u", "l": "1u"}), 115.0, 9.5)
-    block.rect("Metal1", 115.08, 9.0, 115.92, 9.6)
-    block.tap(122.5, -1.6)
-    block.via("Metal1", "Metal2", 110.2, sum(VSS_RAIL) / 2, 1, 1)
-    channel.drop("vss", 110.2, sum(VSS_RAIL) / 2, 0.2)
-    block.via("Metal1", "Metal2", 122.5, sum(LOGIC_RAIL) / 2, 1, 1)
-    channel.drop("logic", 122.5, sum(LOGIC_RAIL) / 2, 0.2)
+    left, right = INVERTERS[0][1] - 1.5, INVERTERS[-1][1] + 2.3
+    block.rect("Metal1", left, VSS_RAIL[0], right, VSS_RAIL[1])
+    block.rect("Metal1", left + 0.5, LOGIC_RAIL[0], right - 0.5, LOGIC_RAIL[1])
+    block.rect("NWell", left + 0.8, PMOS_Y - 0.31, right - 1.3, LOGIC_Y + 10.9)
+    block.insert(block.pcell("ntap1", {"w": "1u", "l": "1u"}), -4.5, LOGIC_Y + 9.5)
+    block.rect("Metal1", -4.42, LOGIC_Y + 9.0, -3.58, LOGIC_Y + 9.6)
+    block.tap(right - 0.8, LOGIC_Y - 1.6)
+    block.via("Metal1", "Metal2", left + 0.2, sum(VSS_RAIL) / 2, 1, 1)
+    channel.drop("vss", left + 0.2, sum(VSS_RAIL) / 2, 0.2)
+    block.via("Metal1", "Metal2", right - 0.5, sum(LOGIC_RAIL) / 2, 1, 1)
+    channel.drop("logic", right - 0.5, sum(LOGIC_RAIL) / 2, 0.2)
+    block.label("Metal2", right - 0.5, sum(LOGIC_RAIL) / 2, "logic")
 
-    # short resistors, one column each
-    resistors = [("xrgate0", "drive0", "gate0"), ("xrgate1", "drive1", "gate1"),
-                 ("xrdiv0_h", "gateb0", "mid0"), ("xrdiv1_h", "gateb1", "mid1"),
-                 ("xrdiv0_l", "mid0", "vss"), ("xrdiv1_l", "mid1", "vss"),
-                 ("xrtrimin0", "trim0", "trimin0"), ("xrtrimin1", "trim1", "trimin1"),
-                 ("xrlogic", "vlogic", "logic")]
-    x = 124.0
-    for name, net_low, net_high in resistors:
+    # input gate capacitors either side of the band, bottom plates on the VSS columns
+    for bit, sign in ((0, -1), (1, 1)):
+        name = f"xctrim{bit}"
+        size = block.size(name)
+        x = sign * TRIM_CAP_X - size / 2
+        y = LOGIC_Y + 1.0
+        block.device(name, x, y)
+        tab_x = sign * TRIM_CAP_X
+        block.rect("TopMetal1", tab_x - 1.0, y - 1.9, tab_x + 1.0, y + 1.0)
+        block.via("Metal2", "TopMetal1", tab_x, y - 1.9, 2, 2, 1, 1)
+        channel.drop(f"trimin{bit}", tab_x, y - 1.9)
+        bar = y + size / 2
+        block.rect("Metal5", sign * VSS_COLUMN, bar - 1.0, sign * (TRIM_CAP_X + size / 2), bar + 1.0)
+        block.via("Metal2", "Metal5", sign * VSS_COLUMN, bar, 2, 3)
+
+    # short resistors, one column each: gate filters and the logic rail feed
+    x = right + 1.0
+    for name, net_low, net_high in (("xrgate0", "drive0", "gate0"), ("xrgate1", "drive1", "gate1"),
+                                    ("xrlogic", "vlogic", "logic")):
         width = block.size(name)
-        block.device(name, x, 0.0)
+        block.device(name, x, LOGIC_Y)
         low, high = block.ends(name)
-        if net_low in ("trim0", "trim1", "vlogic"):
-            block.label("Metal1", low.center().x, low.center().y, net_low)
+        block.rect("Metal1", low.left, low.bottom, x + width + 0.7, low.top)
+        block.via("Metal1", "Metal2", x + width + 0.55, low.center().y, 1, 1)
+        if net_low == "vlogic":
+            vbar(block, "Metal2", x + width + 0.55, low.center().y, top, 0.3)
+            block.label("Metal2", x + width + 0.55, top - 0.5, "vlogic")
         else:
-            block.rect("Metal1", low.left, low.bottom, x + width + 0.7, low.top)
-            block.via("Metal1", "Metal2", x + width + 0.55, low.center().y, 1, 1)
             channel.drop(net_low, x + width + 0.55, low.center().y)
         channel.pin_drop(net_high, high)
         x += width + 2.0
 
 
-def draw_bank(block, channel):
-    # long resistors above the channel, in rows
-    rows = [(42.4, [("xrpull0", -46.7, "vss", "trimin0")]),
-            (44.0, [("xrpull1", -45.7, "vss", "trimin1")]),
-            (45.6, [("xrdiv0_x", -44.7, "mid0", "logic"), ("xrdiv1_x", 39.0, "mid1", "logic")]),
-            (47.2, [("xrbleed", -42.7, "vss", "logic")])]
-    for y, resistors in rows:
-        for name, x, net_left, net_right in resistors:
-            block.device(name, x, y + block.size(name), R270)
-            left, right = block.ends(name, "x")
-            channel.pin_drop(net_left, left)
-            channel.pin_drop(net_right, right)
+# Long resistors in rows over the logic band, all ends at the block's sides
+ROW_Y = 57.5
+ROW_PITCH = 1.35
+ROW_END = 48.3
+PULL_ROWS = 16
+LANES = {"trimin": 46.8, "gateb": 47.8, "mid": 45.8}
+
+
+def row_y(row):
+    return ROW_Y + row * ROW_PITCH
+
+
+def place_row(block, name, left, row):
+    """A resistor along a row, its left contact centred at x = left; returns its two contacts."""
+    block.device(name, left + 0.28, row_y(row) + 0.25, R270)
+    return block.ends(name, "x")
+
+
+def jumper(block, x, row):
+    """Metal1 between the contacts of two neighbouring rows."""
+    vbar(block, "Metal1", x, row_y(row), row_y(row + 1), 0.3)
+
+
+def stub(block, contact, x):
+    """Metal1 from a contact along its row to x, with a via up to Metal2 there."""
+    y = contact.center().y
+    block.rect("Metal1", min(x, contact.center().x) - 0.2, y - 0.15, max(x, contact.center().x) + 0.2, y + 0.15)
+    block.via("Metal1", "Metal2", x, y, 1, 1, stretch="y")
+
+
+def lane(block, channel, net, contact, x):
+    """A contact stubbed across to its own lane and dropped to the channel."""
+    stub(block, contact, x)
+    channel.drop(net, x, contact.center().y)
+
+
+def to_vss(block, contact, sign):
+    y = contact.center().y
+    block.rect("Metal1", min(contact.center().x, sign * VSS_COLUMN) - 0.2, y - 0.15,
+               max(contact.center().x, sign * VSS_COLUMN) + 0.2, y + 0.15)
+    block.via("Metal1", "Metal2", sign * VSS_COLUMN, y, 2, 1)
+
+
+def start_of(block, name, sign):
+    contacts = block.ends(name, "x")
+    return contacts[0] if sign < 0 else contacts[1]
+
+
+def draw_bank(block, channel, top):
+    # input resistors, pins inward and trimin at the sides
+    for bit, sign in ((0, -1), (1, 1)):
+        name = f"xrtrimin{bit}"
+        length = block.size(name, "l")
+        left = -ROW_END if sign < 0 else ROW_END - length - 0.56
+        contacts = place_row(block, name, left, 0)
+        outer, inner = contacts if sign < 0 else contacts[::-1]
+        lane(block, channel, f"trimin{bit}", outer, sign * LANES["trimin"])
+        vbar(block, "Metal2", inner.center().x, inner.center().y, top, 0.3)
+        block.via("Metal1", "Metal2", inner.center().x, inner.center().y, 1, 1, stretch="y")
+        block.label("Metal2", inner.center().x, top - 0.5, f"trim{bit}")
+
+    # pull-down chains, straight segments joined at alternate ends
+    # Bit 0 climbs from the left end of row 1 and bit 1 from the right end of
+    # row 17, where its lane comes up from the channel. Each ends on a VSS column.
+    for bit, first, sign in ((0, 1, -1), (1, 1 + PULL_ROWS, 1)):
+        for k in range(PULL_ROWS):
+            row = first + k
+            left, right = place_row(block, f"xrpull{bit}_{k + 1}", -ROW_END, row)
+            start, end = (left, right) if (k % 2 == 0) == (sign < 0) else (right, left)
+            if k < PULL_ROWS - 1:
+                jumper(block, end.center().x, row)
+            else:
+                to_vss(block, end, -1 if end.center().x < 0 else 1)
+        if bit == 0:
+            jumper(block, -ROW_END, 0)
+        else:
+            stub(block, start_of(block, "xrpull1_1", sign), sign * LANES["trimin"])
+            vbar(block, "Metal2", sign * LANES["trimin"], row_y(0), row_y(first), 0.3)
+
+    # switch bias dividers: gateb to mid to VSS, mid to the channel
+    row = 1 + 2 * PULL_ROWS
+    for bit, sign in ((0, -1), (1, 1)):
+        high, low = f"xrdiv{bit}_h", f"xrdiv{bit}_l"
+        length = block.size(high, "l")
+        contacts = place_row(block, high, -ROW_END if sign < 0 else ROW_END - length - 0.56, row)
+        outer, inner = contacts if sign < 0 else contacts[::-1]
+        lane(block, channel, f"gateb{bit}", outer, sign * LANES["gateb"])
+        middle = inner.center().x
+        length = block.size(low, "l")
+        contacts = place_row(block, low, middle - length - 0.56 if sign < 0 else middle, row + 1)
+        outer, inner = contacts if sign < 0 else contacts[::-1]
+        jumper(block, middle, row)
+        to_vss(block, outer, sign)
+        block.via("Metal1", "Metal2", middle, inner.center().y, 1, 1, stretch="y")
+        channel.drop(f"mid{bit}", middle, inner.center().y)
+
+    # mid to the logic rail, each from its own side
+    row += 2
+    for bit, sign in ((0, -1), (1, 1)):
+        name = f"xrdiv{bit}_x"
+        length = block.size(name, "l")
+        contacts = place_row(block, name, -ROW_END if sign < 0 else ROW_END - length - 0.56, row + bit)
+        outer, inner = contacts if sign < 0 else contacts[::-1]
+        lane(block, channel, f"mid{bit}", outer, sign * LANES["mid"])
+        block.via("Metal1", "Metal2", inner.center().x, inner.center().y, 1, 1, stretch="y")
+        channel.drop("logic", inner.center().x, inner.center().y)
+
+    # logic rail bleed, from the inner end of bit 1's divider
+    name = "xrbleed"
+    inner = sorted(block.pins("xrdiv1_x"), key=lambda box: box.center().x)[0]
+    left, right = place_row(block, name, inner.center().x, row + 2)
+    jumper(block, inner.center().x, row + 1)
+    to_vss(block, right, 1)
+
+
+def draw_capacitors(block, channel, top):
+    # VCC decoupling on the axis, fed by the TopMetal2 strip from the loads
+    name = "xcvcc"
+    size = block.size(name)
+    y0 = row_y(2)
+    block.device(name, -size / 2, y0)
+    block.rect("TopMetal2", -VCC_STRIP, LOAD_Y, VCC_STRIP, y0 + 3.0)
+    block.via("TopMetal1", "TopMetal2", 0.0, y0 + 2.0, 1, 1)
+    block.rect("TopMetal1", -1.0, y0 + size - 1.0, 1.0, top)
+    block.label("TopMetal1", 0.0, top - 0.8, "vcc")
+
+    # gate filters either side, the logic rail's capacitor over bit 0's
+    # Top plates reach the channel through a TopMetal1 tab and a via stack
+    # clear of the bottom plate.
+    small = block.size("xcgate0")
+    placed = {"xcgate0": (-size / 2 - 9.0 - small, y0), "xcgate1": (size / 2 + 9.0, y0),
+              "xclogic": (-size / 2 - 9.0 - small, y0 + small + 4.5)}
+    for name, (x, y) in placed.items():
+        block.device(name, x, y)
+        net = {"xcgate0": "gate0", "xcgate1": "gate1", "xclogic": "logic"}[name]
+        if name == "xclogic":
+            tab_x, tab_y = x - 2.5, y + small / 2
+            block.rect("TopMetal1", tab_x, tab_y - 1.0, x + 1.0, tab_y + 1.0)
+        else:
+            tab_x, tab_y = x + small / 2, y - 1.4
+            block.rect("TopMetal1", tab_x - 1.0, tab_y, tab_x + 1.0, y + 1.0)
+        block.via("Metal2", "TopMetal1", tab_x, tab_y, 2, 2, 1, 1)
+        channel.drop(net, tab_x, tab_y)
+
+        # bottom plate out to the nearer VSS column
+        sign = -1 if x < 0 else 1
+        plate_edge = x - 0.6 if sign < 0 else x + small + 0.6
+        bar = y + small - 2.0 if name == "xclogic" else y + 4.0
+        block.rect("Metal5", sign * VSS_COLUMN, bar - 1.0, plate_edge - 0.3 * sign, bar + 1.0)
+        block.via("Metal2", "Metal5", sign * VSS_COLUMN, bar, 2, 3)
+
+    # VCC capacitor's bottom plate onto its neighbours'
+    block.rect("Metal5", -size / 2 - 9.6, y0 + size - 2.5, -size / 2 + 0.5, y0 + size - 1.5)
+    block.rect("Metal5", size / 2 - 0.5, y0 + small - 1.5, size / 2 + 9.6, y0 + small - 0.5)
+
+
+def draw_top(block, top):
+    """The vbb risers joined along the top edge, and the remaining labels there."""
+    for side, sign in SIDES:
+        landing = BASE_BUS[side] - LANDING_DROP
+        block.rect("TopMetal2", sign * VBB_RISER - 1.0, landing - 3.5, sign * VBB_RISER + 1.0, top)
+    block.rect("TopMetal2", -VBB_RISER - 1.0, top - 2.0, VBB_RISER + 1.0, top)
+    block.label("TopMetal2", -40.0, top - 1.0, "vbb")
+
+    vbar(block, "Metal4", VTAIL_RISER, sum(vtail_bus(TAIL_ROWS[0])) / 2, top, 0.8)
+    block.via("Metal2", "Metal4", VTAIL_RISER, top - 0.6, 1, 2)
+    block.label("Metal2", VTAIL_RISER, top - 0.6, "vtail")
+    block.label("Metal2", -VSS_COLUMN, top - 0.5, "vss")
 
 
 def build(devices):
     block = Block(devices)
     channel = Channel(block)
+    top = row_y(2 * PULL_ROWS + 5) + 2.0
     draw_core(block)
     draw_tank(block)
+    draw_coil_ports(block)
     draw_loads(block)
     draw_trim(block, channel)
-    draw_decoupling(block, channel)
-    draw_logic(block, channel)
-    draw_bank(block, channel)
+    draw_columns(block, channel, top)
+    draw_logic(block, channel, top)
+    draw_bank(block, channel, top)
+    draw_capacitors(block, channel, top)
+    draw_top(block, top)
     channel.draw()
     return block
 

@@ -128,6 +128,78 @@ buses moved to TopMetal1 (a Metal3 first cut gave 36 fF). Fix: 138 pH base coils
 156 pH, which put codes 0 to 3 at 31.1 to 29.0 GHz small-signal at tt, and code 0 at ss_hot
 and code 3 at ff_cold inside the band.
 
+**The trim pins drew 13 uA from their drivers.** Each pin had 1 kohm in series and 101 kohm
+to VSS. Fix: 20 kohm in series and 16 straight rppd segments of 49.5 kohm to VSS (812 kohm in
+all) ahead of a 0.3/0.13 um input inverter. A pin at 1.32 V now draws at most 1.84 uA, at
+ff_cold where rppd is 11 % low, and a released pin reads code 0 (osc_block, extracted). The
+input gate sees 97.5 % of the pin, 1.29 V at most, with the logic rail up or down. So small an
+input stage can't drive the switches' bias divider, so each bit now has three inverters: the
+second drives the gate filter and the third the divider.
+
+**The coil routes cost a quarter of the loop gain.** A line model carries Q 15 at 60 GHz, which
+is Q 7.5 at 30 GHz. With 24 um on each end of each coil the small-signal loop gain at ss_hot,
+code 3, fell from 1.63 to 1.39 (osc_block, schematic, tails at 5 x IREF from 90 uA). Fix: 0.51
+pF emitter capacitors in place of 0.7 pF, a larger divider ratio, for 1.78 at ss_hot, code 3
+(osc_block, extracted). The base swing grows with the ratio (2.85 V differential peak to peak
+at ff_cold, code 0, against 2.09 V, scratch transients on the schematic), but the collector
+swing that drives the buffer grows only 0.2 to 0.4 dB, because the tail current limits it.
+
+**The coils landed inside the block.** The base ports were labels on the core's base vias, and
+vbb came out beside its decoupling capacitor, 60 um away. Fix: a new floorplan. The p coil lands
+on the left edge and the n coil on the right, each base port at the end of its TopMetal1 base
+bus (13.4 um from the bus end to the edge) and its vbb landing 10.5 um under it, on the plate of
+its own vbb decoupling capacitor (1 um to the edge). The trim logic, the resistor bank and the
+VCC decoupling sit over the channel, with the bias, pin and supply ports on the top edge, and
+the collectors leave through the bottom edge towards the buffer, 63 and 65 um down on Metal4.
+The two vbb landings are joined along the top edge on TopMetal2. The block shrank from 21418
+to 17644 um^2.
+
+**The input gate was kicked over 1.32 V at the enable edge.** With a pin at 1.32 V and EN
+low, the input gate sits at 1.287 V. As the logic rail came up, the input PMOS coupled the step
+onto the gate through its 21 kohm source, and the chain run at ff_cold read 1.346 V on bit 1's
+input NMOS (mos_peak, extracted). Fix: 120 fF of cap_cmim on each input gate. With the rail
+stepped up in 20 ps the gates now peak at 1.294 and 1.301 V (osc_block, extracted, ff_cold).
+
+**Re-centring the tank with its routes.** Each coil now has a line of 23.5 um at its base end
+and 11 um at its vbb end, which add 17 pH, so the coil falls from 138 to 122 pH. At its port,
+routes included, each coil is 141 pH with a Q of 13.2 at 30 GHz. The chain's front-end trim
+search (1.2 ns runs, extracted blocks) then gives these output frequencies in GHz, with the
+picked code in bold:
+
+| Corner | Code 0 | Code 1 | Code 2 | Code 3 |
+|---|---|---|---|---|
+| tt | 63.22 | **61.52** | 59.75 | 58.37 |
+| ss_cold | **60.85** | 59.15 | 57.41 | 56.06 |
+| ss_hot | **60.35** | 58.66 | 56.94 | 55.61 |
+| ff_cold | 66.16 | 64.57 | 62.84 | **61.45** |
+
+Code 0 keeps 2.35 GHz above 58 GHz at ss_hot and code 3 2.55 GHz under 64 GHz at ff_cold. The
+corners spread 9.7 % at one code against a trim span of 8.5 %, so no centring brings both ends
+closer to 61 GHz than about 0.55 GHz. Here ss_hot lands 0.65 GHz under and ff_cold 0.45 GHz
+over. These runs used this revision's bias block, not the ratio mirror that replaces it, so the
+core currents and the frequencies will move a little with the new bias.
+
+**The buffer fell short at ss_hot once its tails followed IREF.** With 0.45 mA a tail cell
+(90 uA) and four followers a side on two cells each, buf_gain was -4.32 dB at ss_hot on the
+extracted buffer, against -4 dB. On the schematic (-3.77 dB) a third tail cell a follower gained
+0.27 dB, a 1.33 pF coupling capacitor 0.11 dB and a 50 ohm stopper 0.07 dB; three followers a
+side lost 0.47 dB. Fix: eight followers a side, each on one tail cell, which keeps 16 cells and
+8 mA: -3.08 dB on the schematic and -3.71 dB extracted at ss_hot. The drawn wiring costs about
+0.6 dB, each 10 fF on the emitters, the bases or the capacitors' far plates about 0.1 dB.
+
+**The 16-column buffer shorted emitp to emitn.** The base and emitter tracks of the two sides
+cross at the axis, where each changes track, and the crossing expects a p column just left of
+the axis. The first 16-column order put an n column there, and LVS found the short. Fix: the
+order nppn pnnp nppn pnnp, still mirror-symmetric with one centroid.
+
+**Buffer tail headroom.** With 0.4 kohm in each tail collector the tails reached 1.56 V at
+ff_cold under a 0.35 V peak input swing. Fix: 0.5 kohm, for 0.85 V (ss_cold) to 1.49 V
+(ff_cold) over the swing (buf_block, extracted).
+
+**The buffer bench took 2.5 minutes a corner.** Its 32 meas statements on the extracted netlist
+cost about 4 s each. Fix: minimum and maximum taken from the vectors with a time mask, 17 s a
+corner.
+
 ## Amplifier
 
 **Too little gain with 4 CE cells a side.** An npn13G2 cell has about 28.5 ohm of emitter
