@@ -109,7 +109,7 @@ def coil_noise(folder, includes, frequency):
     """Parallel noise current density of one base coil at the oscillation frequency, from .noise."""
     text = f"""base coil noise
 {includes}
-xtank node 0 0 0 autodbl_tank
+xtank node 0 0 0 tank_coils
 idrive 0 node dc 0 ac 1
 .control
 noise v(node) idrive lin 1 {frequency:.6g} {frequency:.6g}
@@ -122,7 +122,7 @@ echo coilnoise $&density
     output = simulate(folder, "coil_noise", text)
     ac = f"""base coil impedance
 {includes}
-xtank node 0 0 0 autodbl_tank
+xtank node 0 0 0 tank_coils
 idrive 0 node dc 0 ac 1
 .control
 ac lin 1 {frequency:.6g} {frequency:.6g}

@@ -132,7 +132,7 @@ def tank(folder, includes, code, f_osc):
     """
     coil = f"""autodbl model, coils
 {includes}
-xtank tp tn 0 0 autodbl_tank
+xtank tp tn 0 0 tank_coils
 iprobe tn tp dc 0 ac 1
 .control
 ac lin 1 {f_osc:.6g} {f_osc:.6g}

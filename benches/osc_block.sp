@@ -1,7 +1,6 @@
 Oscillator block alone: base resonance and loop gain at each trim code, trim pin current
 
 .include circuits/passives.spice
-.include circuits/autodbl.spice
 .include benches/tail_line.spice
 .param code0=0 code1=0 pinlevel=-1 enable=1 release=0 edge=0
 
@@ -38,8 +37,8 @@ rtrim0 trim0_drive trim0 {release > 0 ? 1e12 : 1e3}
 * Each copy's other coil hangs from its vbb end and carries almost nothing.
 vsense_p vbb coil_p 0
 vsense_n vbb coil_n 0
-xtank_p basep spare_p coil_p 0 autodbl_tank
-xtank_n spare_n basen coil_n 0 autodbl_tank
+xtank_p basep spare_p coil_p 0 tank_coils
+xtank_n spare_n basen coil_n 0 tank_coils
 
 * differential probe across the bases
 iprobe basen basep dc 0 ac 1

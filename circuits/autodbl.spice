@@ -1,21 +1,13 @@
 * autodbl top level: blocks, lumped coils and lines
-
-* Colpitts base coils, Q 15 at 30 GHz, each with its route on both ends
-.subckt autodbl_tank basep basen vbb vss lcoil=122p base_route=23.5u vbb_route=11u
-xroutebp basep coilbp vss line len={base_route}
-xlbp coilbp coilvp vss coil l={lcoil} q=15 f0=30g
-xroutevp coilvp vbb vss line len={vbb_route}
-xroutebn basen coilbn vss line len={base_route}
-xlbn coilbn coilvn vss coil l={lcoil} q=15 f0=30g
-xroutevn coilvn vbb vss line len={vbb_route}
-.ends autodbl_tank
+* The coils with their routes are in circuits/passives.spice; route_scale stretches
+* every route for the make target that checks their tolerance.
 
 * bias, oscillator, buffer and amplifier with its load coils and trap
 .subckt autodbl_front vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vtail route_scale=1
 xbias vcc vlogic vss iref en vtail vbb vamp vcas vdbl ven bias
 * the trim logic runs from the EN-switched logic rail
 xosc vcc ven vss vtail vbb trim1 trim0 basep basen colp coln osc
-xtank basep basen vbb vss autodbl_tank
+xtank basep basen vbb vss tank_coils route_scale={route_scale}
 xlinecp colp bufinp vss line len={30u*route_scale}
 xlinecn coln bufinn vss line len={30u*route_scale}
 xbuf vcc vss vtail bufinp bufinn bufoutp bufoutn buf

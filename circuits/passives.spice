@@ -23,6 +23,18 @@ cend_b b vss {0.05e-9*len}
 .ends line
 
 
+* Colpitts base coils, Q 15 at 30 GHz, 141 pH at each port with its routes. Each
+* coil has a line on each end: the drawn length from the port to the oscillator's
+* edge plus 10 um, 23.5 um at the base and 11 um at the vbb landing.
+.subckt tank_coils basep basen vbb vss l=122p route_scale=1
+xroutebp basep coilbp vss line len={23.5u*route_scale}
+xcoilp coilbp coilvp vss coil l={l} q=15 f0=30g
+xroutevp coilvp vbb vss line len={11u*route_scale}
+xroutebn basen coilbn vss line len={23.5u*route_scale}
+xcoiln coilbn coilvn vss coil l={l} q=15 f0=30g
+xroutevn coilvn vbb vss line len={11u*route_scale}
+.ends tank_coils
+
 * Match feed coil, Q 15 at 60 GHz, from the doubler's col and vfeed ports on its top
 * edge. The col route counts the 44 um of TopMetal1 from the collector bus to the
 * port, whose inductance the extraction leaves out, and 10 um to the coil.
