@@ -132,9 +132,9 @@ and code 3 at ff_cold inside the band.
 to VSS. Fix: 20 kohm in series and 16 straight rppd segments of 49.5 kohm to VSS (812 kohm in
 all) ahead of a 0.3/0.13 um input inverter. A pin at 1.32 V now draws at most 1.84 uA, at
 ff_cold where rppd is 11 % low, and a released pin reads code 0 (osc_block, extracted). The
-input gate sees 97.5 % of the pin, 1.29 V at most, with the logic rail up or down. So small an
-input stage can't drive the switches' bias divider, so each bit now has three inverters: the
-second drives the gate filter and the third the divider.
+input gate sees 97.5 % of the pin, 1.29 V at most, with the logic rail up or down. An input
+stage this small can't drive the switches' bias divider, and each bit now has three inverters:
+the second drives the gate filter and the third the divider.
 
 **The coil routes cost a quarter of the loop gain.** A line model carries Q 15 at 60 GHz, which
 is Q 7.5 at 30 GHz. With 24 um on each end of each coil the small-signal loop gain at ss_hot,
@@ -145,7 +145,7 @@ at ff_cold, code 0, against 2.09 V, scratch transients on the schematic), but th
 swing that drives the buffer grows only 0.2 to 0.4 dB, because the tail current limits it.
 
 **The coils landed inside the block.** The base ports were labels on the core's base vias, and
-vbb came out beside its decoupling capacitor, 60 um away. Fix: a new floorplan. The p coil lands
+vbb's only port sat by its decoupling capacitor on the block's right side. Fix: a new floorplan. The p coil lands
 on the left edge and the n coil on the right, each base port at the end of its TopMetal1 base
 bus (13.4 um from the bus end to the edge) and its vbb landing 10.5 um under it, on the plate of
 its own vbb decoupling capacitor (1 um to the edge). The trim logic, the resistor bank and the
@@ -185,7 +185,10 @@ extracted buffer, against -4 dB. On the schematic (-3.77 dB) a third tail cell a
 0.27 dB, a 1.33 pF coupling capacitor 0.11 dB and a 50 ohm stopper 0.07 dB; three followers a
 side lost 0.47 dB. Fix: eight followers a side, each on one tail cell, which keeps 16 cells and
 8 mA: -3.08 dB on the schematic and -3.71 dB extracted at ss_hot. The drawn wiring costs about
-0.6 dB, each 10 fF on the emitters, the bases or the capacitors' far plates about 0.1 dB.
+0.6 dB, each 10 fF on the emitters, the bases or the capacitors' far plates about 0.1 dB. In the
+chain the eight followers also load the oscillator's collectors: at ss_hot they swing 0.219 V
+against 0.238 V on the previous blocks, and the amplifier's input gains only 0.14 dB (0.1147
+against 0.1129 V, chain bench, extracted, each at its picked code).
 
 **The 16-column buffer shorted emitp to emitn.** The base and emitter tracks of the two sides
 cross at the axis, where each changes track, and the crossing expects a p column just left of
