@@ -37,8 +37,10 @@ COLD_STOP = float(os.environ.get("AUTODBL_COLD_STOP", "8e-9"))
 HOLD_FROM = 3e-9
 
 # The steady run starts with EN high and every npn's thermal node preset to its
-# own dissipation times rth, so that its figures are those of the thermally
-# settled chain. Its last WINDOW gives them, the window before it the settling.
+# settled rise, so that its figures are those of the thermally settled chain.
+# The preset comes from the cold start's last two windows, where each cell's
+# dissipation against its temperature gives where it settles. The steady run's
+# last WINDOW gives the figures, the window before it the settling.
 STEADY_STOP = 6e-9
 STEADY_RUNS = 2
 PRESET_TOLERANCE = 0.3
@@ -249,6 +251,7 @@ wrdata {name}.txt v(rfout) vosc v(en) vcm pdc vdrive vampin vcol ivcc ivlogic ic
 {chr(10).join(pin_lines(stop))}
 * device stress over the whole run
 {chr(10).join(devices.peak_lines(npn, mos))}
+{chr(10).join(devices.thermal_lines(npn, stop - 2 * WINDOW, stop - WINDOW, "thermal_early"))}
 {chr(10).join(devices.thermal_lines(npn, stop - WINDOW, stop))}
 .endc
 .end
@@ -263,6 +266,12 @@ def pin_lines(stop):
             lines += [f"let {name} = -1e30", f"meas tran {name} avg i({source}) from={start:.4g} to={end:.4g}"]
         lines.append(f"echo pin {source} $&early $&late")
     return lines
+
+
+def settled_rise(output):
+    """Each npn's settled thermal rise from the run's last two windows."""
+    early = devices.read_thermal(output, "thermal_early")
+    return devices.thermal_settled(early, devices.read_thermal(output), WINDOW, THERMAL_TAU)
 
 
 def read_pins(output):
@@ -326,7 +335,7 @@ def main():
     enable = (f"ven en_src 0 pwl(0 0 {EN_EDGE - 10e-12:.4g} 0 {EN_EDGE + 10e-12:.4g} {{vlogic}})\n"
               + tank_noise(sigma))
     cold_output = chain_run(folder, transient, "cold", code, npn, mos, COLD_STOP, enable)
-    preset = devices.thermal_targets(devices.read_thermal(cold_output), WINDOW, THERMAL_TAU)
+    preset = settled_rise(cold_output)
 
     # steady runs from the preset, again from their own dissipation until it holds
     residuals = []
@@ -338,7 +347,7 @@ def main():
         residuals.append(residual)
         if residual <= PRESET_TOLERANCE or run == STEADY_RUNS:
             break
-        preset = targets
+        preset = settled_rise(steady_output)
 
     names = ["v(rfout)", "vosc", "v(en)", "vcm", "pdc", "vdrive", "vampin", "vcol", "ivcc", "ivlogic", "icell",
              f"v({VDBL})"]

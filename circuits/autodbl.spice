@@ -8,8 +8,9 @@ xbias vcc vlogic vss iref en vtail vbb vamp vcas vdbl ven bias
 * the trim logic runs from the EN-switched logic rail
 xosc vcc ven vss vtail vbb trim1 trim0 basep basen colp coln osc
 xtank basep basen vbb vss tank_coils route_scale={route_scale}
-xlinecp colp bufinp vss line len={30u*route_scale}
-xlinecn coln bufinn vss line len={30u*route_scale}
+* the collectors run 64 um inside the oscillator to its bottom edge, then 30 um to the buffer
+xlinecp colp bufinp vss line len={94u*route_scale}
+xlinecn coln bufinn vss line len={94u*route_scale}
 xbuf vcc vss vtail bufinp bufinn bufoutp bufoutn buf
 xlineap bufoutp ampinp vss line len={40u*route_scale}
 xlinean bufoutn ampinn vss line len={40u*route_scale}
