@@ -37,13 +37,15 @@ COLD_STOP = float(os.environ.get("AUTODBL_COLD_STOP", "8e-9"))
 HOLD_FROM = 3e-9
 
 # The steady run starts with EN high and every npn's thermal node preset to its
-# settled rise, so that its figures are those of the thermally settled chain.
-# The preset comes from the cold start's last two windows, where each cell's
-# dissipation against its temperature gives where it settles. The steady run's
-# last WINDOW gives the figures, the window before it the settling.
+# own dissipation over the cold start's last WINDOW times rth, so that its
+# figures are those of the thermally settled chain. Its last WINDOW gives them,
+# the window before it the settling. A second steady run, preset from the first,
+# follows only where the first still moves its output or leaves a cell far from
+# its own dissipation.
 STEADY_STOP = 6e-9
 STEADY_RUNS = 2
-PRESET_TOLERANCE = 0.3
+STEADY_SETTLE_DB = 0.05
+PRESET_TOLERANCE = 2.0
 # rth cth of one Nx = 1 npn13G2 in the kit (11.35 kK/W, 0.429 pJ/K)
 THERMAL_TAU = 4.869e-9
 
@@ -251,7 +253,6 @@ wrdata {name}.txt v(rfout) vosc v(en) vcm pdc vdrive vampin vcol ivcc ivlogic ic
 {chr(10).join(pin_lines(stop))}
 * device stress over the whole run
 {chr(10).join(devices.peak_lines(npn, mos))}
-{chr(10).join(devices.thermal_lines(npn, stop - 2 * WINDOW, stop - WINDOW, "thermal_early"))}
 {chr(10).join(devices.thermal_lines(npn, stop - WINDOW, stop))}
 .endc
 .end
@@ -266,12 +267,6 @@ def pin_lines(stop):
             lines += [f"let {name} = -1e30", f"meas tran {name} avg i({source}) from={start:.4g} to={end:.4g}"]
         lines.append(f"echo pin {source} $&early $&late")
     return lines
-
-
-def settled_rise(output):
-    """Each npn's settled thermal rise from the run's last two windows."""
-    early = devices.read_thermal(output, "thermal_early")
-    return devices.thermal_settled(early, devices.read_thermal(output), WINDOW, THERMAL_TAU)
 
 
 def read_pins(output):
@@ -335,7 +330,7 @@ def main():
     enable = (f"ven en_src 0 pwl(0 0 {EN_EDGE - 10e-12:.4g} 0 {EN_EDGE + 10e-12:.4g} {{vlogic}})\n"
               + tank_noise(sigma))
     cold_output = chain_run(folder, transient, "cold", code, npn, mos, COLD_STOP, enable)
-    preset = settled_rise(cold_output)
+    preset = devices.thermal_targets(devices.read_thermal(cold_output), WINDOW, THERMAL_TAU)
 
     # steady runs from the preset, again from their own dissipation until it holds
     residuals = []
@@ -345,9 +340,13 @@ def main():
         targets = devices.thermal_targets(devices.read_thermal(steady_output), WINDOW, THERMAL_TAU)
         residual, residual_device = spectrum.peak({path: abs(targets[path] - preset[path]) for path in preset})
         residuals.append(residual)
-        if residual <= PRESET_TOLERANCE or run == STEADY_RUNS:
+        time, (rfout, vosc) = spectrum.read_waveform(folder / f"steady{run}.txt", ["v(rfout)", "vosc"])
+        periods = int(WINDOW * f_osc)
+        moved = abs(window_levels(time, rfout, vosc, STEADY_STOP, periods)["p_out_dbm"]
+                    - window_levels(time, rfout, vosc, STEADY_STOP - WINDOW, periods)["p_out_dbm"])
+        if (moved <= STEADY_SETTLE_DB and residual <= PRESET_TOLERANCE) or run == STEADY_RUNS:
             break
-        preset = settled_rise(steady_output)
+        preset = targets
 
     names = ["v(rfout)", "vosc", "v(en)", "vcm", "pdc", "vdrive", "vampin", "vcol", "ivcc", "ivlogic", "icell",
              f"v({VDBL})"]

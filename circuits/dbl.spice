@@ -50,7 +50,7 @@ xqn8 col bn en8 vss npn13G2 Nx=1
 xren8 en8 vse vss rsil w=3u l=2u
 
 * held current
-* The emitters share vse, and 20 tail cells on vtail pull 100 x IREF out of it,
+* The emitters share vse, and 16 tail cells on vtail pull 80 x IREF out of it,
 * so the doubler's average current is a ratio of IREF whatever its drive, bias
 * or temperature. The cells act as followers onto vse, which rides about one
 * VBE under the peak of the bases.
@@ -86,14 +86,6 @@ xqt15 vse vtail et15 vss npn13G2 Nx=1
 xrt15 et15 vss vss rppd w=1u l=0.65u
 xqt16 vse vtail et16 vss npn13G2 Nx=1
 xrt16 et16 vss vss rppd w=1u l=0.65u
-xqt17 vse vtail et17 vss npn13G2 Nx=1
-xrt17 et17 vss vss rppd w=1u l=0.65u
-xqt18 vse vtail et18 vss npn13G2 Nx=1
-xrt18 et18 vss vss rppd w=1u l=0.65u
-xqt19 vse vtail et19 vss npn13G2 Nx=1
-xrt19 et19 vss vss rppd w=1u l=0.65u
-xqt20 vse vtail et20 vss npn13G2 Nx=1
-xrt20 et20 vss vss rppd w=1u l=0.65u
 
 * 1.2 pF holds vse at 61 GHz, where the two sides' currents add. A smaller
 * capacitor gave more output in the block runs, but through a resonance with the

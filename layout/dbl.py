@@ -300,7 +300,7 @@ box("Metal5", -(RISER[1] + 1.6), VSS_TOP[0], RISER[1] + 1.6, VSS_TOP[1])
 # Tail cells: two rows of ten under the array on the same pitch, back to back
 # about one substrate tap strip that carries their resistors' VSS ends. Each
 # column's two collectors share one Metal4 strap up to the lower vse strip.
-TAILS = 10
+TAILS = 8
 tail_columns = [(index - (TAILS - 1) / 2) * PITCH for index in range(TAILS)]
 TAIL_Y = -(FAR[1] + 0.4 + 3.13)
 TAIL_RESISTOR = TAIL_Y - 4.95

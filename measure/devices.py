@@ -139,21 +139,3 @@ def thermal_targets(values, window, tau):
     """
     return {path: mean + tau * (last - first) / window for path, (mean, first, last) in values.items()}
 
-
-def thermal_settled(early, late, window, tau, least_change=0.2, steepest=0.8):
-    """Each device's settled rise from two windows of a run in which it still warms.
-
-    The dissipation of a cell moves with its own temperature (its current does),
-    so rth P = a + g T, and the node settles where T = rth P, at a / (1 - g). Two
-    windows give g from their rth P and mean T. Where the mean moved less than
-    least_change kelvin, g is taken as 0, and it is held under steepest.
-    """
-    early_targets = thermal_targets(early, window, tau)
-    late_targets = thermal_targets(late, window, tau)
-    settled = {}
-    for path, target in late_targets.items():
-        moved = late[path][0] - early[path][0]
-        slope = (target - early_targets[path]) / moved if abs(moved) >= least_change else 0.0
-        slope = min(max(slope, -steepest), steepest)
-        settled[path] = (target - slope * late[path][0]) / (1 - slope)
-    return settled

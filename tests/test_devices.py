@@ -102,21 +102,3 @@ def test_thermal_lines_parse_and_refuse():
     with pytest.raises(devices.ListingError, match="no thermal"):
         devices.read_thermal("peak vce xdut.xq1 1.2\n")
 
-
-def test_thermal_settled_with_feedback():
-    # rth P = 6 + 0.4 T: a cell that warms its own current; it settles at 6 / 0.6 = 10 K
-    tau, window = 4.869e-9, 2e-9
-    rate = (1 - 0.4) / tau
-
-    def window_values(start):
-        time = np.linspace(start, start + window, 2001)
-        rise = 10.0 * (1 - np.exp(-rate * time))
-        return (float(np.trapezoid(rise, time) / window), float(rise[0]), float(rise[-1]))
-
-    early, late = {"xq1": window_values(4e-9)}, {"xq1": window_values(6e-9)}
-    assert devices.thermal_settled(early, late, window, tau)["xq1"] == pytest.approx(10.0, abs=0.02)
-    # the one-window target, which takes the dissipation as fixed, reads low
-    assert devices.thermal_targets(late, window, tau)["xq1"] < 9.0
-    # a node that barely moves keeps its one-window target
-    still = {"xq2": (5.0, 5.0, 5.0)}
-    assert devices.thermal_settled(still, still, window, tau)["xq2"] == pytest.approx(5.0)
