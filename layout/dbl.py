@@ -297,7 +297,7 @@ label("Metal2", "col", COL_X, RFOUT_Y)
 VSS_TOP = (VDBL[1] + 0.45, VDBL[1] + 1.95)
 box("Metal5", -(RISER[1] + 1.6), VSS_TOP[0], RISER[1] + 1.6, VSS_TOP[1])
 
-# Tail cells: two rows of ten under the array on the same pitch, back to back
+# Tail cells: two rows of eight under the array on the same pitch, back to back
 # about one substrate tap strip that carries their resistors' VSS ends. Each
 # column's two collectors share one Metal4 strap up to the lower vse strip.
 TAILS = 8
@@ -360,7 +360,8 @@ for x in HALF_PITCHES:
 for x in tail_columns:
     if abs(x) < PLANE - 0.6:
         stack("Metal4", "Metal5", x, LOWER_COLLECTOR + 1.0, columns=2, rows=2)
-VSS_X = (tail_columns[-3] + tail_columns[-2]) / 2
+# VSS stacks on the tap strip between the first two tail columns clear of the plane
+VSS_X = next((a + b) / 2 for a, b in zip(tail_columns, tail_columns[1:]) if (a + b) / 2 > PLANE + 1.5)
 for x_side in (-1, +1):
     stack("Metal1", "TopMetal1", x_side * VSS_X, TAP_MID, columns=2, rows=2, top_cuts=2)
     box("TopMetal1", x_side * (VSS_X + 1.2), TAP_MID - 1.2, x_side * (bypass / 2 - 1.0), TAP_MID + 1.2)
