@@ -24,7 +24,7 @@ PERIODS = 10
 OSC_SWINGS = (0.4, 0.6, 0.8, 1.0)        # V, differential peak across the bases
 CHAIN_STOP = 5e-9
 OFFSET = 10e6
-CELLS_A_SIDE = 8
+CELLS_A_SIDE = 10
 
 # The whole chain of circuits/autodbl.spice, EN high, its bases driven apart.
 DRIVEN = """xdut vcc vlogic 0 iref en trim1 trim0 rfout autodbl

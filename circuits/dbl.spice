@@ -12,8 +12,10 @@ xcinn inn bn cap_cmim w=25u l=25u
 xrbp vdbl bp vss rppd w=2.2u l=0.5u
 xrbn vdbl bn vss rppd w=2.2u l=0.5u
 
-* positive side, 8 cells for about 2.4 mA peak a cell at 0.34 V drive
-* 8 ohm of rsil under each emitter shares the current between the cells.
+* positive side, 10 cells
+* Ten cells a side keep the peak a cell under 3 mA at ff_cold, where the
+* amplifier's drive is largest and the pulses narrowest. 8 ohm of rsil under
+* each emitter shares the current between the cells.
 xqp1 col bp ep1 vss npn13G2 Nx=1
 xrep1 ep1 vse vss rsil w=3u l=2u
 xqp2 col bp ep2 vss npn13G2 Nx=1
@@ -30,6 +32,10 @@ xqp7 col bp ep7 vss npn13G2 Nx=1
 xrep7 ep7 vse vss rsil w=3u l=2u
 xqp8 col bp ep8 vss npn13G2 Nx=1
 xrep8 ep8 vse vss rsil w=3u l=2u
+xqp9 col bp ep9 vss npn13G2 Nx=1
+xrep9 ep9 vse vss rsil w=3u l=2u
+xqp10 col bp ep10 vss npn13G2 Nx=1
+xrep10 ep10 vse vss rsil w=3u l=2u
 
 * negative side
 xqn1 col bn en1 vss npn13G2 Nx=1
@@ -48,6 +54,10 @@ xqn7 col bn en7 vss npn13G2 Nx=1
 xren7 en7 vse vss rsil w=3u l=2u
 xqn8 col bn en8 vss npn13G2 Nx=1
 xren8 en8 vse vss rsil w=3u l=2u
+xqn9 col bn en9 vss npn13G2 Nx=1
+xren9 en9 vse vss rsil w=3u l=2u
+xqn10 col bn en10 vss npn13G2 Nx=1
+xren10 en10 vse vss rsil w=3u l=2u
 
 * held current
 * The emitters share vse, and 16 tail cells on vtail pull 80 x IREF out of it,
@@ -112,6 +122,7 @@ xcfeed vfeed vss cap_cmim w=40u l=40u
 * output match: the feed coil (outside) resonates col, these set about 50 ohm there
 * 73 fF series, 36 ohm at 61 GHz, for 11 dB of rejection at 30.5 GHz with the coil's routes
 xcout col rfout cap_cmim w=7u l=7u
-xcshunt col vss cap_cmim w=3.6u l=3.6u
+* 6 fF shunt, trimmed down as the ten cells a side added their own capacitance
+xcshunt col vss cap_cmim w=2u l=2u
 
 .ends dbl

@@ -38,7 +38,7 @@ xroutevn coilvn vbb vss line len={11u*route_scale}
 * Match feed coil, Q 15 at 60 GHz, from the doubler's col and vfeed ports on its top
 * edge. The col route counts the 44 um of TopMetal1 from the collector bus to the
 * port, whose inductance the extraction leaves out, and 10 um to the coil.
-.subckt feed_coil col vfeed vss l=32p route_scale=1
+.subckt feed_coil col vfeed vss l=31p route_scale=1
 xroutecol col coilcol vss line len={54u*route_scale}
 xcoil coilfeed coilcol vss coil l={l} q=15 f0=60g
 xroutefeed coilfeed vfeed vss line len={10u*route_scale}
@@ -47,7 +47,7 @@ xroutefeed coilfeed vfeed vss line len={10u*route_scale}
 * Amplifier load coils, Q 15 at 30 GHz, from the output tabs on the amplifier's top
 * edge to VCC. Each output route counts the 26 um from the cascode collectors up the
 * tab to the edge and 10 um to the coil; the VCC end lands 10 um away.
-.subckt load_coils outp outn vcc vss l=26p route_scale=1
+.subckt load_coils outp outn vcc vss l=24p route_scale=1
 xroutep outp coilp vss line len={36u*route_scale}
 xcoilp coilvp coilp vss coil l={l} q=15 f0=30g
 xroutevp vcc coilvp vss line len={10u*route_scale}

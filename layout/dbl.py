@@ -133,15 +133,16 @@ def label(metal, text, x, y):
     top.shapes(layout.layer(*TEXT[metal])).insert(pya.DText(text, x, y))
 
 
-# Two rows of eight cells, collectors facing the horizontal midline where col
+# Two rows of ten cells, collectors facing the horizontal midline where col
 # runs. The differential axis is x = 0, with the positive side on the left.
 # Rows share their substrate rings, so pitch and row offset follow the npn13G2
 # cell: ring outer edge 3.15 um from the centre in x, 3.13/3.58 um in y.
 PITCH = 5.8
 ROW = 3.33
-ROWS = {+1: "pnnpnppn", -1: "nppnpnnp"}
-columns = [(index - 3.5) * PITCH for index in range(8)]
-HALF_PITCHES = [(index - 3) * PITCH for index in range(7)]
+ROWS = {+1: "pnnpnpnppn", -1: "nppnpnpnnp"}
+CELLS = len(ROWS[+1])
+columns = [(index - (CELLS - 1) / 2) * PITCH for index in range(CELLS)]
+HALF_PITCHES = [(index - (CELLS - 2) / 2) * PITCH for index in range(CELLS - 1)]
 
 # distances from the midline, for both rows
 COLLECTOR = (ROW - 1.25, ROW - 1.01)
@@ -198,7 +199,7 @@ for side, pattern in ROWS.items():
 # vse strips over the outer heads, on Metal1 and Metal4, stitched at every half
 # pitch and joined by Metal4 rungs between the rows. They run out past the
 # outermost tail column so that every tail strap lands on them.
-END = 26.9
+END = columns[-1] + 6.6
 for side in ROWS:
     box("Metal1", -END, side * STRIP[0], END, side * STRIP[1])
     box("Metal4", -END, side * STRIP[0], END, side * STRIP[1])
@@ -215,7 +216,7 @@ label("Metal1", "vse", -(END - 0.6), -STRIP_MID)
 # Base stubs leave the base bar on Metal2 and run straight out over the
 # resistor to two Metal3 tracks. They are kept narrow because they cross the
 # emitter plate and the vse strip. On the left the far track is bp and the near
-# one bn, on the right the other way round, so every net has four cells on each
+# one bn, on the right the other way round, so every net has five cells on each
 # track.
 for side, pattern in ROWS.items():
     for x, net in zip(columns, pattern):
@@ -229,7 +230,7 @@ for side, pattern in ROWS.items():
 # Tracks and their crossing at the axis. The net that crosses far-left to
 # near-right goes over on Metal4 in the top crossing and stays on Metal3 in the
 # bottom one, so bp and bn each get one Metal4 crossing and two via pairs.
-RISER = (28.2, 30.0)
+RISER = (columns[-1] + 7.9, columns[-1] + 9.7)
 for side in ROWS:
     near = [side * value for value in NEAR]
     far = [side * value for value in FAR]
@@ -271,7 +272,9 @@ label("Metal1", "vdbl", 10.0, sum(VDBL) / 2)
 SHUNT_Y = VDBL[1] + 0.9
 shunt = microns(devices["xcshunt"][1]["w"])
 series = microns(devices["xcout"][1]["w"])
-SERIES_Y = SHUNT_Y + shunt + 1.7
+# the shunt capacitor's slot is kept at 3.6 um whatever its size, so that the
+# top edge and the feed capacitor under it stay where the inputs leave room
+SERIES_Y = SHUNT_Y + max(shunt, 3.6) + 1.7
 device("xcshunt", -shunt / 2, SHUNT_Y)
 device("xcout", -series / 2, SERIES_Y)
 stack("Metal2", "TopMetal1", 0, 0, columns=3, rows=3)
