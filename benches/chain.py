@@ -41,7 +41,9 @@ HOLD_FROM = 3e-9
 # figures are those of the thermally settled chain. Its last WINDOW gives them,
 # the window before it the settling. A second steady run, preset from the first,
 # follows only where the first still moves its output or leaves a cell far from
-# its own dissipation.
+# its own dissipation. A mismatch sample has no cold start: its first steady run
+# starts from the operating point's own thermal state, which holds every cell's
+# DC dissipation.
 STEADY_STOP = 6e-9
 STEADY_RUNS = 2
 STEADY_SETTLE_DB = 0.05
@@ -305,11 +307,34 @@ def window_levels(time, rfout, vosc, stop, periods):
     return spectrum.spectrum(time, rfout, vosc, stop, periods=periods)
 
 
+def steady_runs(folder, includes, code, npn, mos, f_osc, preset):
+    """Steady runs from the preset (None: the operating point's own thermal state), at most STEADY_RUNS."""
+    residuals = []
+    for run in range(1, STEADY_RUNS + 1):
+        output = chain_run(folder, includes, f"steady{run}", code, npn, mos, STEADY_STOP,
+                           "ven en_src 0 {vlogic}\n" + KICK, preset)
+        values = devices.read_thermal(output)
+        targets = devices.thermal_targets(values, WINDOW, THERMAL_TAU)
+        start = preset or {path: first for path, (_, first, _) in values.items()}
+        residual, device = spectrum.peak({path: abs(targets[path] - start[path]) for path in targets})
+        residuals.append(residual)
+        time, (rfout, vosc) = spectrum.read_waveform(folder / f"steady{run}.txt", ["v(rfout)", "vosc"])
+        periods = int(WINDOW * f_osc)
+        moved = abs(window_levels(time, rfout, vosc, STEADY_STOP, periods)["p_out_dbm"]
+                    - window_levels(time, rfout, vosc, STEADY_STOP - WINDOW, periods)["p_out_dbm"])
+        if moved <= STEADY_SETTLE_DB and residual <= PRESET_TOLERANCE:
+            break
+        preset = targets
+    return output, run, residuals, device, start
+
+
 def main():
     env = environment()
     folder = Path(env["dir"])
     includes = chain_includes(env)
     transient = includes + TRANSIENT
+    # a mismatch sample gives only the steady figures that its rows read
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
 
     front_circuit = SOURCES + trim_levels(0) + FRONT + "ven en_src 0 {vlogic}\n"
     front_npn, front_mos = listing(folder, transient, front_circuit)
@@ -320,44 +345,27 @@ def main():
 
     chain_circuit = SOURCES + trim_levels(code) + CHAIN.format(scale=ROUTE_SCALE) + "ven en_src 0 0\n"
     npn, mos = listing(folder, transient, chain_circuit)
-    # Linear steps between the samples shape the density by sinc^4(f T), so the
-    # samples are scaled up to give the coils' density at the oscillation frequency.
     f_osc = frequencies[code] / 2 * 1e9
-    shaping = np.sinc(f_osc * NOISE_STEP) ** 2
-    sigma = coil_noise(folder, includes, f_osc) * math.sqrt(1 / (2 * NOISE_STEP)) / shaping
 
-    # cold start from EN low
-    enable = (f"ven en_src 0 pwl(0 0 {EN_EDGE - 10e-12:.4g} 0 {EN_EDGE + 10e-12:.4g} {{vlogic}})\n"
-              + tank_noise(sigma))
-    cold_output = chain_run(folder, transient, "cold", code, npn, mos, COLD_STOP, enable)
-    preset = devices.thermal_targets(devices.read_thermal(cold_output), WINDOW, THERMAL_TAU)
-
-    # steady runs from the preset, again from their own dissipation until it holds
-    residuals = []
-    for run in range(1, STEADY_RUNS + 1):
-        steady_output = chain_run(folder, transient, f"steady{run}", code, npn, mos, STEADY_STOP,
-                                  "ven en_src 0 {vlogic}\n" + KICK, preset)
-        targets = devices.thermal_targets(devices.read_thermal(steady_output), WINDOW, THERMAL_TAU)
-        residual, residual_device = spectrum.peak({path: abs(targets[path] - preset[path]) for path in preset})
-        residuals.append(residual)
-        time, (rfout, vosc) = spectrum.read_waveform(folder / f"steady{run}.txt", ["v(rfout)", "vosc"])
-        periods = int(WINDOW * f_osc)
-        moved = abs(window_levels(time, rfout, vosc, STEADY_STOP, periods)["p_out_dbm"]
-                    - window_levels(time, rfout, vosc, STEADY_STOP - WINDOW, periods)["p_out_dbm"])
-        if (moved <= STEADY_SETTLE_DB and residual <= PRESET_TOLERANCE) or run == STEADY_RUNS:
-            break
-        preset = targets
+    if sample:
+        cold_output, preset = None, None
+    else:
+        # Linear steps between the samples shape the density by sinc^4(f T), so the
+        # samples are scaled up to give the coils' density at the oscillation frequency.
+        shaping = np.sinc(f_osc * NOISE_STEP) ** 2
+        sigma = coil_noise(folder, includes, f_osc) * math.sqrt(1 / (2 * NOISE_STEP)) / shaping
+        enable = (f"ven en_src 0 pwl(0 0 {EN_EDGE - 10e-12:.4g} 0 {EN_EDGE + 10e-12:.4g} {{vlogic}})\n"
+                  + tank_noise(sigma))
+        cold_output = chain_run(folder, transient, "cold", code, npn, mos, COLD_STOP, enable)
+        preset = devices.thermal_targets(devices.read_thermal(cold_output), WINDOW, THERMAL_TAU)
+    steady_output, run, residuals, residual_device, preset = steady_runs(
+        folder, transient, code, npn, mos, f_osc, preset)
 
     names = ["v(rfout)", "vosc", "v(en)", "vcm", "pdc", "vdrive", "vampin", "vcol", "ivcc", "ivlogic", "icell",
              f"v({VDBL})"]
     line_names = [f"v({net})" for net in BIAS_LINES.values()]
     time, records = spectrum.read_waveform(folder / f"steady{run}.txt", names + line_names)
     rfout, vosc, _, vcm, pdc, vdrive, vampin, vcol, ivcc, ivlogic, _, vdbl = records[:len(names)]
-    cold_time, cold_records = spectrum.read_waveform(folder / "cold.txt", names + line_names)
-    cold_rfout, cold_vosc, enable_record = cold_records[:3]
-    cold_icell = cold_records[names.index("icell")]
-    cold_vdbl = cold_records[names.index(f"v({VDBL})")]
-    cold_lines = dict(zip(BIAS_LINES, cold_records[len(names):]))
 
     # steady figures over the last WINDOW of the steady run
     last = window_levels(time, rfout, vosc, STEADY_STOP, int(WINDOW * f_osc))
@@ -374,8 +382,38 @@ def main():
     swings = {name: abs(spectrum.harmonic(time, record, f_osc, start, periods))
               for name, record in (("osc_col_v", vcol), ("amp_in_v", vampin), ("drive_v", vdrive))}
     vdbl_steady = float(spectrum.uniform(time, vdbl, start, STEADY_STOP, 0.05e-12)[1].mean())
+    p_out_watts = 1e-3 * 10 ** (last["p_out_dbm"] / 10)
+
+    for trim, value in sorted(frequencies.items()):
+        print(f"f_code{trim}_ghz = {value:.3f}")
+    print(f"code = {code}")
+    print(f"f_out_ghz = {last['f_out_hz'] / 1e9:.3f}")
+    print(f"p_out_dbm = {last['p_out_dbm']:.3f}")
+    print(f"spur30_dbc = {last['spur30_dbc']:.2f}")
+    print(f"spur90_dbc = {last['spur90_dbc']:.2f}")
+    print(f"settle_db = {settle_db:.3f}")
+    print(f"p_dc_mw = {p_dc * 1e3:.2f}")
+    print(f"i_vcc_ma = {i_vcc * 1e3:.3f}")
+    print(f"i_vlogic_ma = {i_vlogic * 1e3:.3f}")
+    print(f"efficiency_pct = {100 * p_out_watts / p_dc:.3f}")
+    print(f"cm2f_mv = {cm2f * 1e3:.2f}")
+    print(f"vdbl_v = {vdbl_steady:.4f}")
+    for name, value in swings.items():
+        print(f"{name} = {value:.4f}")
+    print(f"thermal_residual_k = {residuals[-1]:.3f}")
+    print(f"steady_runs = {len(residuals)}")
+    print(f"thermal residual device {residual_device}; residuals by run {' '.join(f'{r:.3f}' for r in residuals)} K")
+    hottest = max(preset, key=preset.get)
+    print(f"hottest cell {hottest} at {preset[hottest]:.2f} K over ambient")
+    if sample:
+        return
 
     # cold start against the steady amplitude
+    cold_time, cold_records = spectrum.read_waveform(folder / "cold.txt", names + line_names)
+    cold_rfout, cold_vosc, enable_record = cold_records[:3]
+    cold_icell = cold_records[names.index("icell")]
+    cold_vdbl = cold_records[names.index(f"v({VDBL})")]
+    cold_lines = dict(zip(BIAS_LINES, cold_records[len(names):]))
     edge = spectrum.edge_time(cold_time, enable_record, 0.5 * float(enable_record[-1]))
     centres, amplitudes = spectrum.envelope(cold_time, cold_rfout, f_osc, 2, edge, COLD_STOP)
     try:
@@ -400,16 +438,7 @@ def main():
     mos_peak, mos_device = spectrum.peak(peaks["mos"])
     pins = {source: max(a, b) for (source, a), b in zip(read_pins(cold_output).items(),
                                                         read_pins(steady_output).values())}
-    p_out_watts = 1e-3 * 10 ** (last["p_out_dbm"] / 10)
 
-    for trim, value in sorted(frequencies.items()):
-        print(f"f_code{trim}_ghz = {value:.3f}")
-    print(f"code = {code}")
-    print(f"f_out_ghz = {last['f_out_hz'] / 1e9:.3f}")
-    print(f"p_out_dbm = {last['p_out_dbm']:.3f}")
-    print(f"spur30_dbc = {last['spur30_dbc']:.2f}")
-    print(f"spur90_dbc = {last['spur90_dbc']:.2f}")
-    print(f"settle_db = {settle_db:.3f}")
     print(f"drift_db = {abs(cold_end['p_out_dbm'] - last['p_out_dbm']):.3f}")
     print(f"cold_p_out_dbm = {cold_end['p_out_dbm']:.3f}")
     print(f"cold_stop_ns = {COLD_STOP * 1e9:g}")
@@ -417,21 +446,13 @@ def main():
         print(f"t_on not read: the cold start {t_on_reason} (the steady run's amplitude)")
     else:
         print(f"t_on_ns = {t_on * 1e9:.3f}")
-    print(f"p_dc_mw = {p_dc * 1e3:.2f}")
-    print(f"i_vcc_ma = {i_vcc * 1e3:.3f}")
-    print(f"i_vlogic_ma = {i_vlogic * 1e3:.3f}")
-    print(f"efficiency_pct = {100 * p_out_watts / p_dc:.3f}")
-    print(f"cm2f_mv = {cm2f * 1e3:.2f}")
     print(f"osc_hold_db = {osc_hold_db:.3f}")
     print(f"t_bias_settle_ns = {bias_settle * 1e9:.3f}")
     for name, (settle, value) in line_times.items():
         print(f"{name}_v = {value:.4f}")
         print(f"{name}_settle_ns = {settle * 1e9:.3f}")
-    print(f"vdbl_v = {vdbl_steady:.4f}")
     print(f"vdbl_overshoot_mv = {vdbl_overshoot * 1e3:.2f}")
     print(f"dbl_cell_peak_ma = {float(np.max(cold_icell)) * 1e3:.3f}")
-    for name, value in swings.items():
-        print(f"{name} = {value:.4f}")
     for source, value in pins.items():
         print(f"{source[1:]}_pin_ua = {value * 1e6:.3f}")
     print(f"vce_peak_v = {vce_peak:.3f}")
@@ -439,12 +460,7 @@ def main():
     print(f"mos_peak_v = {mos_peak:.3f}")
     least, least_device = min((value, path) for path, value in tail_headroom.items())
     print(f"osc_tail_vce_v = {least:.3f}")
-    print(f"thermal_residual_k = {residuals[-1]:.3f}")
-    print(f"steady_runs = {len(residuals)}")
     print(f"noise_sigma_ua = {sigma * 1e6:.3f}")
-    print(f"thermal residual device {residual_device}; residuals by run {' '.join(f'{r:.3f}' for r in residuals)} K")
-    hottest = max(preset, key=preset.get)
-    print(f"hottest cell {hottest} at {preset[hottest]:.2f} K over ambient")
     print(f"vce_peak device {vce_device}; covers {len(held)} devices, over both runs: {' '.join(sorted(held))}")
     print(f"vce_peak_lowz device {lowz_device}; covers {len(exempt)} devices, over both runs:")
     for path in sorted(exempt):

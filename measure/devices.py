@@ -104,8 +104,8 @@ def thermal_lines(npn, start, stop, tag="thermal"):
     lines = []
     for path in sorted(npn):
         node = f"v({path}.t)"
-        lines += [f"let tmean = -1e30", f"meas tran tmean avg {node} from={start:.6g} to={stop:.6g}",
-                  f"let tfirst = -1e30", f"meas tran tfirst find {node} at={start:.6g}",
+        lines += ["let tmean = -1e30", f"meas tran tmean avg {node} from={start:.6g} to={stop:.6g}",
+                  "let tfirst = -1e30", f"meas tran tfirst find {node} at={start:.6g}",
                   f"let tlast = {node}[length(time) - 1]",
                   f"echo {tag} {path} $&tmean $&tfirst $&tlast"]
     return lines
