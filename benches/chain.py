@@ -41,9 +41,9 @@ HOLD_FROM = 3e-9
 # figures are those of the thermally settled chain. Its last WINDOW gives them,
 # the window before it the settling. A second steady run, preset from the first,
 # follows only where the first still moves its output or leaves a cell far from
-# its own dissipation. A mismatch sample has no cold start: its first steady run
-# starts from the operating point's own thermal state, which holds every cell's
-# DC dissipation.
+# its own dissipation. A mismatch sample has no cold start and one steady run,
+# from the operating point's own thermal state, which holds every cell's DC
+# dissipation: its rows read output power and spurs with margins of dB.
 STEADY_STOP = 6e-9
 STEADY_RUNS = 2
 STEADY_SETTLE_DB = 0.05
@@ -307,10 +307,10 @@ def window_levels(time, rfout, vosc, stop, periods):
     return spectrum.spectrum(time, rfout, vosc, stop, periods=periods)
 
 
-def steady_runs(folder, includes, code, npn, mos, f_osc, preset):
-    """Steady runs from the preset (None: the operating point's own thermal state), at most STEADY_RUNS."""
+def steady_runs(folder, includes, code, npn, mos, f_osc, preset, count):
+    """At most count steady runs from the preset (None: the operating point's own thermal state)."""
     residuals = []
-    for run in range(1, STEADY_RUNS + 1):
+    for run in range(1, count + 1):
         output = chain_run(folder, includes, f"steady{run}", code, npn, mos, STEADY_STOP,
                            "ven en_src 0 {vlogic}\n" + KICK, preset)
         values = devices.read_thermal(output)
@@ -359,7 +359,7 @@ def main():
         cold_output = chain_run(folder, transient, "cold", code, npn, mos, COLD_STOP, enable)
         preset = devices.thermal_targets(devices.read_thermal(cold_output), WINDOW, THERMAL_TAU)
     steady_output, run, residuals, residual_device, preset = steady_runs(
-        folder, transient, code, npn, mos, f_osc, preset)
+        folder, transient, code, npn, mos, f_osc, preset, 1 if sample else STEADY_RUNS)
 
     names = ["v(rfout)", "vosc", "v(en)", "vcm", "pdc", "vdrive", "vampin", "vcol", "ivcc", "ivlogic", "icell",
              f"v({VDBL})"]
