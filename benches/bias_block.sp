@@ -1,128 +1,175 @@
-Bias block: IREF pin headroom and line voltages, EN high and low
+Bias block: tail ratio to IREF, pin headroom, enable input, disabled currents and line settling
 
 .include benches/iref_source.spice
+.include benches/bias_line_load.spice
 
-.param en_on=1
+.param kref=1 iabs=0 en_frac=1 en_abs=0 en_step=0 en_r=1k logic_on=1 line_cap=0.3p
 
-* supplies, and IREF from a mirror on a supply of its own so that VCC's current
-* leaves it out
+* supplies; the block's own VCC is metered apart from the load's
 vcc vcc 0 {vdd}
-vlog vlogic 0 {vlogic}
+vccl vccl 0 {vdd}
+vlog vlogic 0 {vlogic*logic_on}
 viref iref_supply 0 {vdd}
-xiref iref_supply iref 0 iref_source
+xiref iref_supply iref_src 0 iref_source iset={iref*kref+iabs}
+vpin iref_src iref 0
 
-* EN through 1 kohm
-ven en_src 0 {en_on*vlogic}
-ren en_src en 1k
+* EN from a driver through 1 kohm, at en_frac of VLOGIC plus en_abs, and
+* stepping up by en_step of VLOGIC at 0.5 ns; en_r = 1e15 leaves the pin floating
+ven en_src 0 pwl(0 {vlogic*en_frac+en_abs} 0.5n {vlogic*en_frac+en_abs} 0.55n {vlogic*(en_frac+en_step)+en_abs} 20n {vlogic*(en_frac+en_step)+en_abs})
+ren en_src en {en_r}
 
-xdut vcc vlogic 0 iref en vtail vbb vamp vcas vdbl ven bias
+xdut vcc vlogic 0 iref en vtail vbb vamp vcas ven bias
 
-* vtail: base current of 40 tail cells, metered in vtailmeter. Their
-* collectors sit at 1 V as the oscillator's and amplifier's tails do, since
-* avalanche at 1.9 V would reverse the base current at ff_cold.
-vtailmeter vtail vtail_load 0
-vcollector collector 0 1
-xtails1 collector vtail_load 0 tail_cells
-xtails2 collector vtail_load 0 tail_cells
-xtails3 collector vtail_load 0 tail_cells
-xtails4 collector vtail_load 0 tail_cells
-
-* The oscillator cores, the amplifier's CE cells and its CB cells each draw
-* the base current of about 12 mA, so vbb, vamp and vcas sink 12/40 of the
-* metered tail base current.
-fvbb vbb 0 vtailmeter 0.3
-fvamp vamp 0 vtailmeter 0.3
-fvcas vcas 0 vtailmeter 0.3
-
-* vdbl: the doubler's coupling capacitors, other plates on VCC
-cdbl vdbl vcc 2p
-
-.subckt tail_cells collector base vss
-xq1 collector base e1 vss npn13G2 Nx=1
-xq2 collector base e2 vss npn13G2 Nx=1
-xq3 collector base e3 vss npn13G2 Nx=1
-xq4 collector base e4 vss npn13G2 Nx=1
-xq5 collector base e5 vss npn13G2 Nx=1
-xq6 collector base e6 vss npn13G2 Nx=1
-xq7 collector base e7 vss npn13G2 Nx=1
-xq8 collector base e8 vss npn13G2 Nx=1
-xq9 collector base e9 vss npn13G2 Nx=1
-xq10 collector base e10 vss npn13G2 Nx=1
-xre1 e1 vss vss rppd w=2u l=0.5u b=0
-xre2 e2 vss vss rppd w=2u l=0.5u b=0
-xre3 e3 vss vss rppd w=2u l=0.5u b=0
-xre4 e4 vss vss rppd w=2u l=0.5u b=0
-xre5 e5 vss vss rppd w=2u l=0.5u b=0
-xre6 e6 vss vss rppd w=2u l=0.5u b=0
-xre7 e7 vss vss rppd w=2u l=0.5u b=0
-xre8 e8 vss vss rppd w=2u l=0.5u b=0
-xre9 e9 vss vss rppd w=2u l=0.5u b=0
-xre10 e10 vss vss rppd w=2u l=0.5u b=0
-.ends tail_cells
+* the line and the cells on vbb, vamp and vcas, and the line's wiring
+cline vtail 0 {line_cap}
+xload vccl vtail vbb vamp vcas 0 line_load
 
 .control
 set num_threads=1
-save v(iref) v(vcc) v(vtail) v(vbb) v(vamp) v(vcas) v(vdbl) v(ven) i(vcc) i(vtailmeter)
-let failed = 0
+option gmin=1e-10 rshunt=1e9
 
-* states: EN high, then low, each at IREF 90, 110 and 100 uA
-compose enables values 1 1 1 0 0 0
-compose currents values 90e-6 110e-6 100e-6 90e-6 110e-6 100e-6
-let headroom = vector(6)
-let supply = vector(6)
-let lines = vector(7)
+* made before any analysis, so that they live in the const plot
+compose currents values 90e-6 100e-6 110e-6
+compose enables values 0 0 1 1
+compose pins values 90e-6 110e-6 90e-6 110e-6
+let worst = vector(3)
+let headroom = vector(4)
+let settle = vector(4)
 
-* Each state is a 4 ns transient read at its last point, because a failed
-* operating point would quietly turn into a transient one.
+* tail currents against 5 IREF at thermal steady state (an operating point
+* carries the cells' self-heating), enabled, at 90, 100 and 110 uA
 let state = 0
-while state < 6
-  let enable = enables[state]
+while state < 3
   let current = currents[state]
-  alterparam en_on = $&enable
-  alterparam iref_source iset = $&current
+  alterparam kref = 0
+  alterparam iabs = $&current
   reset
-  tran 10p 4n
-  let last = length(time) - 1
-  if time[last] < 3.99e-9
-    let failed = 1
-    break
+  op
+  let ipin = i(vpin)
+  let lo = 10
+  let hi = -10
+  foreach meter v.xload.xto1.vc v.xload.xto2.vc v.xload.xto3.vc v.xload.xto4.vc v.xload.xto5.vc v.xload.xto6.vc v.xload.xto7.vc v.xload.xto8.vc v.xload.xto9.vc v.xload.xto10.vc v.xload.xto11.vc v.xload.xto12.vc v.xload.xto13.vc v.xload.xto14.vc v.xload.xto15.vc v.xload.xto16.vc v.xload.xto17.vc v.xload.xto18.vc v.xload.xto19.vc v.xload.xto20.vc v.xload.xto21.vc v.xload.xto22.vc v.xload.xto23.vc v.xload.xto24.vc v.xload.xta1.vc v.xload.xta2.vc v.xload.xta3.vc v.xload.xta4.vc v.xload.xta5.vc v.xload.xta6.vc v.xload.xta7.vc v.xload.xta8.vc v.xload.xta9.vc v.xload.xta10.vc v.xload.xta11.vc v.xload.xta12.vc v.xload.xta13.vc v.xload.xta14.vc v.xload.xta15.vc v.xload.xta16.vc v.xload.xta17.vc v.xload.xta18.vc v.xload.xta19.vc v.xload.xta20.vc v.xload.xta21.vc v.xload.xta22.vc v.xload.xta23.vc v.xload.xta24.vc v.xload.xtb1.vc v.xload.xtb2.vc v.xload.xtb3.vc v.xload.xtb4.vc v.xload.xtb5.vc v.xload.xtb6.vc v.xload.xtb7.vc v.xload.xtb8.vc v.xload.xtb9.vc v.xload.xtb10.vc v.xload.xtb11.vc v.xload.xtb12.vc v.xload.xtb13.vc v.xload.xtb14.vc v.xload.xtb15.vc v.xload.xtb16.vc
+    let ratio = i($meter) / (5 * ipin)
+    let lo = min(lo, ratio)
+    let hi = max(hi, ratio)
   end
-  let headroom[state] = v(vcc)[last] - v(iref)[last]
-  let supply[state] = -i(vcc)[last]
-
-  * line voltages and the tails' base current with EN high at 100 uA
-  if state = 2
-    let lines[0] = v(vtail)[last]
-    let lines[1] = v(vbb)[last]
-    let lines[2] = v(vamp)[last]
-    let lines[3] = v(vcas)[last]
-    let lines[4] = v(vdbl)[last]
-    let lines[5] = v(ven)[last]
-    let lines[6] = i(vtailmeter)[last]
-  end
+  let worst[state] = max(abs(lo - 1), abs(hi - 1)) * 100
+  echo "ratio at $&current A: least $&lo most $&hi"
   let state = state + 1
 end
+let tail_err_90_pct = worst[0]
+let tail_err_100_pct = worst[1]
+let tail_err_110_pct = worst[2]
+let tail_ratio_pct = max(worst[0], max(worst[1], worst[2]))
+print tail_err_90_pct tail_err_100_pct tail_err_110_pct tail_ratio_pct
 
-if failed = 0
-  let headroom_on_90_v = headroom[0]
-  let headroom_on_110_v = headroom[1]
-  let headroom_off_90_v = headroom[3]
-  let headroom_off_110_v = headroom[4]
-  let headroom_min_v = min(min(headroom[0], headroom[1]), min(headroom[3], headroom[4]))
-  let vtail_v = lines[0]
-  let vbb_v = lines[1]
-  let vamp_v = lines[2]
-  let vcas_v = lines[3]
-  let vdbl_v = lines[4]
-  let ven_v = lines[5]
-  let i_tail_base_ua = lines[6] * 1e6
-  let i_vcc_off_ua = supply[5] * 1e6
-  print headroom_on_90_v headroom_on_110_v headroom_off_90_v headroom_off_110_v headroom_min_v
-  print vtail_v vbb_v vamp_v vcas_v vdbl_v ven_v
-  print i_tail_base_ua i_vcc_off_ua
-else
-  echo "bias_block: a transient stopped short, figures withheld"
+* operating point at the corner's IREF: lines, supply current and pin
+alterparam kref = 1
+alterparam iabs = 0
+reset
+op
+let vtail_v = v(vtail)
+let vbb_v = v(vbb)
+let vamp_v = v(vamp)
+let vcas_v = v(vcas)
+let ven_v = v(ven)
+let i_vcc_on_ma = -i(vcc) * 1e3
+let i_en_on_ua = -i(ven) * 1e6
+let pin_on = v(iref)
+set vtail_final = $&vtail_v
+set vbb_final = $&vbb_v
+set vamp_final = $&vamp_v
+set vcas_final = $&vcas_v
+set pin_on = $&pin_on
+print vtail_v vbb_v vamp_v vcas_v ven_v i_vcc_on_ma i_en_on_ua
+
+* EN at 1.32 V, the highest level it may see
+alterparam en_frac = 0
+alterparam en_abs = 1.32
+reset
+op
+let i_en_max_ua = -i(ven) * 1e6
+print i_en_max_ua
+
+* disabled: EN low, EN floating, VLOGIC at 0 V with EN low
+alterparam en_abs = 0
+reset
+op
+let pin_on = $pin_on
+let pin_shift_mv = (v(iref) - pin_on) * 1e3
+let i_vcc_off_ua = -i(vcc) * 1e6
+let i_vlogic_off_ua = -i(vlog) * 1e6
+let i_en_off_ua = -i(ven) * 1e6
+let vtail_off_mv = v(vtail) * 1e3
+print pin_shift_mv i_vcc_off_ua i_vlogic_off_ua i_en_off_ua vtail_off_mv
+alterparam en_r = 1e15
+reset
+op
+let i_vcc_float_ua = -i(vcc) * 1e6
+let vtail_float_mv = v(vtail) * 1e3
+print i_vcc_float_ua vtail_float_mv
+alterparam en_r = 1k
+alterparam logic_on = 0
+reset
+op
+let i_vcc_nologic_ua = -i(vcc) * 1e6
+let vtail_nologic_mv = v(vtail) * 1e3
+print i_vcc_nologic_ua vtail_nologic_mv
+alterparam logic_on = 1
+
+* pin headroom: IREF 90 and 110 uA, EN low and high
+let state = 0
+while state < 4
+  let enable = enables[state]
+  let current = pins[state]
+  alterparam en_frac = $&enable
+  alterparam kref = 0
+  alterparam iabs = $&current
+  reset
+  op
+  let headroom[state] = v(vcc) - v(iref)
+  let state = state + 1
 end
+let headroom_off_90_v = headroom[0]
+let headroom_off_110_v = headroom[1]
+let headroom_on_90_v = headroom[2]
+let headroom_on_110_v = headroom[3]
+let headroom_min_v = min(min(headroom[0], headroom[1]), min(headroom[2], headroom[3]))
+print headroom_off_90_v headroom_off_110_v headroom_on_90_v headroom_on_110_v headroom_min_v
+
+* enable edge: EN rises with a 50 ps edge at 0.5 ns from the disabled state;
+* each line's settling time is the last time it is outside 2 % of its
+* steady value above, counted from the edge's midpoint
+alterparam kref = 1
+alterparam iabs = 0
+alterparam en_frac = 0
+alterparam en_step = 1
+reset
+save v(vtail) v(vbb) v(vamp) v(vcas)
+tran 5p 10n
+let vtail_final = $vtail_final
+let vbb_final = $vbb_final
+let vamp_final = $vamp_final
+let vcas_final = $vcas_final
+let miss_vtail = abs(v(vtail) - vtail_final) - 0.02 * vtail_final
+let miss_vbb = abs(v(vbb) - vbb_final) - 0.02 * vbb_final
+let miss_vamp = abs(v(vamp) - vamp_final) - 0.02 * vamp_final
+let miss_vcas = abs(v(vcas) - vcas_final) - 0.02 * vcas_final
+* a line that never leaves its band settles at the edge
+let line = 0
+foreach miss miss_vtail miss_vbb miss_vamp miss_vcas
+  if vecmax($miss) > 0
+    meas tran t_out when $miss=0 cross=last
+    let settle[line] = (t_out - 0.525e-9) * 1e9
+  end
+  let line = line + 1
+end
+let settle_vtail_ns = settle[0]
+let settle_vbb_ns = settle[1]
+let settle_vamp_ns = settle[2]
+let settle_vcas_ns = settle[3]
+let settle_max_ns = max(max(settle_vtail_ns, settle_vbb_ns), max(settle_vamp_ns, settle_vcas_ns))
+print settle_vtail_ns settle_vbb_ns settle_vamp_ns settle_vcas_ns settle_max_ns
 .endc
 
 .end

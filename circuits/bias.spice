@@ -1,106 +1,145 @@
-* autodbl bias: reference stack, line driver, rails and enable
+* autodbl bias: ratio mirror for the tail line, rails and enable
 
-.subckt bias vcc vlogic vss iref en vtail vbb vamp vcas vdbl ven
+.subckt bias vcc vlogic vss iref en vtail vbb vamp vcas ven
 
 * enable input
-* 3 kohm and 30 kohm: a floating EN reads low, and the gates see 91 % of the pin,
-* which leaves room for pgate to ring under VSS at the enable edge at VLOGIC 1.32 V
-xrenin en enin vss rppd w=0.5u l=5.8u
-xrenpd enin vss vss rppd w=0.5u l=57u
+xrenin en enin vss rppd w=0.5u l=9.5u
+xrenpd1 enin enpd1 vss rppd w=0.5u l=82u
+xrenpd2 enpd1 enpd2 vss rppd w=0.5u l=82u
+xrenpd3 enpd2 enpd3 vss rppd w=0.5u l=82u
+xrenpd4 enpd3 enpd4 vss rppd w=0.5u l=82u
+xrenpd5 enpd4 enpd5 vss rppd w=0.5u l=82u
+xrenpd6 enpd5 enpd6 vss rppd w=0.5u l=82u
+xrenpd7 enpd6 enpd7 vss rppd w=0.5u l=82u
+xrenpd8 enpd7 enpd8 vss rppd w=0.5u l=82u
+xrenpd9 enpd8 enpd9 vss rppd w=0.5u l=82u
+xrenpd10 enpd9 enpd10 vss rppd w=0.5u l=82u
+xrenpd11 enpd10 enpd11 vss rppd w=0.5u l=82u
+xrenpd12 enpd11 enpd12 vss rppd w=0.5u l=82u
+xrenpd13 enpd12 enpd13 vss rppd w=0.5u l=82u
+xrenpd14 enpd13 enpd14 vss rppd w=0.5u l=82u
+xrenpd15 enpd14 enpd15 vss rppd w=0.5u l=82u
+xrenpd16 enpd15 enpd16 vss rppd w=0.5u l=82u
+xrenpd17 enpd16 enpd17 vss rppd w=0.5u l=82u
+xrenpd18 enpd17 enpd18 vss rppd w=0.5u l=82u
+xrenpd19 enpd18 enpd19 vss rppd w=0.5u l=82u
+xrenpd20 enpd19 vss vss rppd w=0.5u l=82u
+
+* local logic rail
+xrloc vlogic vloc vss rppd w=0.5u l=77u
+xmloc vloc vloc vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcloc vloc vss cap_cmim w=30u l=30u
+
+* input inverter and buffers
+xmin_n enb enin vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmin_p enb enin vloc vloc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmena_n ena enb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmena_p ena enb vloc vloc sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmhg_n hgate ena vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmhg_p hgate ena vloc vloc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmen_n enl hgate vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmen_p enl hgate vloc vloc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * switched logic rail
-* ven is VLOGIC while EN is high and 0 V otherwise, so the trim logic draws
-* nothing from VLOGIC with EN low. The header gate rests at 85 % of VLOGIC and is
-* pulled down to 9 % of it with EN. Resting at VLOGIC itself, it left the header
-* at exactly 1.32 V at ff_cold, and the enable edge kicked it 55 mV over.
-xrhup vlogic hgate vss rppd w=0.5u l=57u
-xrhbl hgate vss vss rppd w=0.5u l=330u
-xrhdn hgate hgs vss rppd w=0.5u l=5.5u
-* two in series: ven's rise couples hgate over VLOGIC for a moment at the edge
-xmhg1 hgs enin hgm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmhg2 hgm enin vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmhead ven hgate vlogic vlogic sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-xcven ven vss cap_cmim w=12u l=12u
+xmhd_n hg2 ena vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhd_p hg2 ena vloc vloc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrhead hg2 hgf vss rppd w=0.5u l=38u
+xrheadup vloc hgf vss rppd w=0.5u l=192u
+xmhead ven hgf vlogic vlogic sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xcven ven vss cap_cmim w=20u l=20u
 
-* reference stack
-* IREF into two diodes and 1.9 kohm: the pin sits at 2 VBE + 0.19 V, at least
-* 0.4 V under VCC, on about 2.4 kohm in both states. Nothing else hangs on the
-* pin but the helper bases. Half the 1.9 kohm is rsil, whose +3000 ppm/K puts
-* PTAT on the line: the tails run at ten times the reference density, and their
-* VT ln 10 would otherwise cost them current as they warm.
-xqrefb iref iref refm vss npn13G2 Nx=1
-xqrefa refm refm refe vss npn13G2 Nx=1
-xrref refe refr vss rppd w=1u l=4.75u
-xrrefs refr vss vss rsil w=0.5u l=65u
+* reference
+xrtap1 iref ptap vss rppd w=1u l=3.6u
+xrtap2 ptap pinl vss rppd w=1u l=3.6u
+xq1 pinl pinl e1 vss npn13G2 Nx=1
+xr1 e1 s1 vss rppd w=1u l=12.4u
+xs1 s1 pinl vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+
+* IREF copy into R_A
+xq2 c2 pinl e2 vss npn13G2 Nx=1
+xr2 e2 s2 vss rppd w=1u l=12.4u
+xs2 s2 enl vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xq2c na vcb c2 vss npn13G2 Nx=1
+xra1 vsw ra1 vss rppd w=2u l=11.2u
+xra2 ra1 ra2 vss rppd w=2u l=11.2u
+xra3 ra2 ra3 vss rppd w=2u l=11.2u
+xra4 ra3 ra4 vss rppd w=2u l=11.2u
+xra5 ra4 na vss rppd w=2u l=11.2u
+
+* tail replica into R_B
+xq3 c3 vtail e3 vss npn13G2 Nx=1
+xr3 e3 vss vss rppd w=1u l=0.65u
+xq3c nb vcb c3 vss npn13G2 Nx=1
+xrb vsw nb vss rppd w=2u l=11.05u
+
+* cascode base, one VBE under the switched rail
+xqcb vsw vsw vcb vss npn13G2 Nx=1
+xrcbc vcb cbs vss rppd w=1u l=15u
+xqcbs cbs vtail ecbs vss npn13G2 Nx=1
+xrcbs ecbs vss vss rppd w=1u l=3.25u
+
+* error amplifier
+xq4 no na pe4 vss npn13G2 Nx=1
+xq5 c5 nb pe5 vss npn13G2 Nx=1
+xre4 pe4 pe vss rppd w=1u l=1u
+xre5 pe5 pe vss rppd w=1u l=1u
+xrtail pe vss vss rppd w=1u l=9.5u
+xmpd c5 c5 vsw vsw sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmpo no c5 vsw vsw sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xcc1 vsw nz cap_cmim w=17u l=17u
+xrz nz no vss rppd w=4u l=2.8u
 
 * line driver
-* Ten helper cells at about 0.21 mA each. Fewer cells would couple less of vref's
-* step at the enable edge into the pin, more would need a larger base current.
-xqh1 hcol iref vref vss npn13G2 Nx=1
-xqh2 hcol iref vref vss npn13G2 Nx=1
-xqh3 hcol iref vref vss npn13G2 Nx=1
-xqh4 hcol iref vref vss npn13G2 Nx=1
-xqh5 hcol iref vref vss npn13G2 Nx=1
-xqh6 hcol iref vref vss npn13G2 Nx=1
-xqh7 hcol iref vref vss npn13G2 Nx=1
-xqh8 hcol iref vref vss npn13G2 Nx=1
-xqh9 hcol iref vref vss npn13G2 Nx=1
-xqh10 hcol iref vref vss npn13G2 Nx=1
-* 50 ohm under VCC keeps the helpers' VCE near 1.5 V at ff_cold. A larger drop
-* would step with their current at the enable edge and couple into the pin
-* through their Cbc.
-xrhcol vcc hcol vss rppd w=4u l=0.52u
+xq6 c6 no vtail vss npn13G2 Nx=1
+xrc6 vcc c6 vss rppd w=2u l=3.9u
+xqoff no dis vtail vss npn13G2 Nx=1
+xmdis_p dis vss pinl pinl sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmdis_n dis ena vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcdis hgate dis cap_cmim w=2.5u l=2.5u
+xrpd vtail vss vss rppd w=1u l=4.4u
+xmnobleed no no vtail vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* pass gate bias
-* With EN low a PMOS ties the pass gates to vref, so both passes are off
-* without a logic level, and the 5 uA through the string is all that the
-* helpers carry. With EN high the gates go to VSS and the vdbl divider is the
-* helpers' load. The PMOS also lifts the gates quickly when EN falls: the
-* string alone took 6 ns, and the passes fought the pull-downs meanwhile.
-xrpgate vref pgate vss rppd w=0.5u l=38u
-xrpgdn pgate vss vss rppd w=0.5u l=345u
-xmpgate pgate enin vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xmpgup pgate enin vref vref sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* tail line
-* The pass carries only the tails' base current, so its drop stays near 3 mV.
-xmpass vtail pgate vref vref sg13_lv_pmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-xmtail_off vtail pgate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xcline vtail vss cap_cmim w=12u l=12u
-
-* vdbl: a fixed fraction of vref
-* 0.68 x vref follows the doubler's turn-on voltage at its peak current over
-* process and temperature. The divider also loads the helpers. Its 110 ohm
-* source settles the doubler's coupling capacitors (about 2 pF, whose other
-* plates sit on VCC through the amplifier's coils) in about 1 ns.
-xmpassd vdtop pgate vref vref sg13_lv_pmos w=200u l=0.13u ng=20 as=47.2p ad=38p ps=276.5u pd=207.6u
-xrdbl_hi vdtop vdbl vss rppd w=4u l=2.05u
-xrdbl_lo vdbl vss vss rppd w=2u l=2.24u
-xmdbl_off vdbl pgate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* switched rail
+xmps m ctl vcc vcc sg13_lv_pmos w=80u l=0.13u ng=16 as=17.4p ad=15.2p ps=104.5u pd=86.08u
+xmpc vsw cgate m m sg13_lv_pmos w=120u l=0.13u ng=24 as=25.5p ad=22.8p ps=155.2u pd=129.1u
+xmtrickle m g1 vcc vcc sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xqkeep ptap ptap vsw vss npn13G2 Nx=1
+xmg1 g1 g1 vcc vcc sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmg2 cgate cgate g1 vcc sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmg3 cgate pinl g3 vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmg4 g3 pinl vss vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xccgate cgate vss cap_cmim w=14u l=14u
+xrctl vcc ctl vss rppd w=1u l=64u
+xckick hgate ctl cap_cmim w=20u l=20u
+xqc cc pinl ec vss npn13G2 Nx=1
+xrcc ctl cc vss rppd w=0.5u l=19u
+xrec ec sc vss rppd w=1u l=21u
+xsc sc enl sc2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsc2 sc2 ena vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcsc sc vss cap_cmim w=3.7u l=3.7u
+xmtie ec ena pinl pinl sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * vbb: one VBE under VCC
-* Two cells at 1 mA each: the line must fall about 0.5 V through the
-* oscillator's decoupling when EN rises, and 2 mA does it in under 1 ns.
 xqbb1 vcc vcc vbb vss npn13G2 Nx=1
 xqbb2 vcc vcc vbb vss npn13G2 Nx=1
-* 0.3 V drop keeps the sinks' VCE under 1.6 V at ff_cold
 xrbbs vbb bbsink vss rppd w=2u l=1.1u
 xqbbs1 bbsink vtail bbe1 vss npn13G2 Nx=1
 xqbbs2 bbsink vtail bbe2 vss npn13G2 Nx=1
 xrbbe1 bbe1 vss vss rppd w=2u l=0.5u
 xrbbe2 bbe2 vss vss rppd w=2u l=0.5u
+xmbbk vbb pinl bbk vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbbl bbk pinl vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * vamp: one VBE under VCC
-* The amplifier's CE bases sit one VBE under VCC, so its tail keeps
-* VCC - 2 VBE - 0.1 V (0.42 V at ss_cold) across it.
 xqamp vcc vcc vamp vss npn13G2 Nx=1
 xramps vamp amps vss rppd w=2u l=4.3u
 xqamps amps vtail ampe vss npn13G2 Nx=1
 xrampe ampe vss vss rppd w=1u l=0.5u
 xcamp vamp vss cap_cmim w=20u l=20u
+xmampk vamp pinl ampk vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmampl ampk pinl vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * vcas: VCC through 25 ohm
-* The cascode bases sit at VCC so that the CE collectors stay above the CE bases.
 xrcas vcc vcas vss rppd w=8u l=0.8u
 
 .ends bias
