@@ -34,7 +34,7 @@ compose enables values 0 0 1 1
 compose pins values 90e-6 110e-6 90e-6 110e-6
 let worst = vector(3)
 let headroom = vector(4)
-let settle = vector(4)
+let settle = vector(4) * 0
 
 * tail currents against 5 IREF at thermal steady state (an operating point
 * carries the cells' self-heating), enabled, at 90, 100 and 110 uA

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Tail-line loop of the bias block: loop gain broken at the replica's base, and device stress.
-
-The loop runs from vtail through the replica, its sense resistor and the error
-amplifier back to the line driver. Its loop gain is measured with Tian's two
-injections (a series voltage and a shunt current at the replica's base), which
-needs no assumption about the impedances on either side of the break, so the
-bench cuts the replica's base from vtail in a copy of the block's netlist.
-Before the block, the same deck code measures a two-pole loop of known phase
-margin, and the bench fails if that reads wrong.
-"""
+"""Tail-line loop gain of the bias block (Tian's two injections at the replica's base) and device stress."""
 
 import re
 import sys

@@ -43,8 +43,11 @@ xmen_p enl hgate vloc vloc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8
 * switched logic rail
 xmhd_n hg2 ena vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmhd_p hg2 ena vloc vloc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xchg2 hg2 vss cap_cmim w=5u l=5u
 xrhead hg2 hgf vss rppd w=0.5u l=38u
-xrheadup vloc hgf vss rppd w=0.5u l=192u
+xrheadup1 vlogic headup1 vss rppd w=0.5u l=64u
+xrheadup2 headup1 headup2 vss rppd w=0.5u l=64u
+xrheadup3 headup2 hgf vss rppd w=0.5u l=64u
 xmhead ven hgf vlogic vlogic sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xcven ven vss cap_cmim w=20u l=20u
 
