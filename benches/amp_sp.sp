@@ -11,7 +11,7 @@ vlog vlogic 0 {vlogic}
 xiref vccref iref 0 iref_source iset={iref}
 ven en_src 0 {vlogic}
 ren en_src en 1k
-xbias vcc vlogic 0 iref en vtail vbb vamp vcas vdbl ven bias
+xbias vcc vlogic 0 iref en vtail vbb vamp vcas ven bias
 
 * amplifier with its load coils and trap, lines and the doubler with its feed
 * coil and load, as in the chain

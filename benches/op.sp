@@ -26,11 +26,11 @@ let headroom = vector(4)
 
 * operating point at the corner's IREF, enabled
 op
-let vtail_v = v(xdut.xfront.vtail)
+let vtail_v = v(xdut.vtail)
 let vbb_v = v(xdut.xfront.vbb)
 let vamp_v = v(xdut.xfront.vamp)
 let vcas_v = v(xdut.xfront.vcas)
-let vdbl_v = v(xdut.vdbl)
+let vdbl_v = v(xdut.xdbl.vdbl)
 let iref_v = v(iref)
 let osc_tail_vce_v = min(v(xdut.xfront.xosc.emitp) - v(xdut.xfront.xosc.etp1), v(xdut.xfront.xosc.emitn) - v(xdut.xfront.xosc.etn1))
 let buf_tail_vce_v = min(v(xdut.xfront.xbuf.ctp1) - v(xdut.xfront.xbuf.etp1), v(xdut.xfront.xbuf.ctn1) - v(xdut.xfront.xbuf.etn1))

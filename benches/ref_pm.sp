@@ -26,8 +26,8 @@ set wr_singlescale
 set wr_vecnames
 op
 ac dec 40 10meg 100g
-let hr = real(v(xdut.xfront.vtail)/v(iref))
-let hi = imag(v(xdut.xfront.vtail)/v(iref))
+let hr = real(v(xdut.vtail)/v(iref))
+let hi = imag(v(xdut.vtail)/v(iref))
 wrdata transfer.txt hr hi
 .endc
 .end

@@ -4,7 +4,7 @@
 
 * bias, oscillator, buffer and amplifier with its load coils and trap
 .subckt autodbl_front vcc vlogic vss iref en trim1 trim0 ampoutp ampoutn vtail route_scale=1
-xbias vcc vlogic vss iref en vtail vbb vamp vcas vdbl ven bias
+xbias vcc vlogic vss iref en vtail vbb vamp vcas ven bias
 * the trim logic runs from the EN-switched logic rail
 xosc vcc ven vss vtail vbb trim1 trim0 basep basen colp coln osc
 xtank basep basen vbb vss tank_coils route_scale={route_scale}
