@@ -1060,7 +1060,7 @@ def floorplan(block):
     field = Row(standing + [res("xrctl"), Column([res("xrhead"), res("xrec"), res("xrcbc")], 0.8),
                             Column([res("xrcc"), tap()], 0.8), res("xrheadup3"), res("xrheadup2", True),
                             res("xrheadup1"), res("xrloc")]
-                + chain + [Column([tap(), res("xrenin", True)], 0.8)], 0.45, "top")
+                + chain + [Column([tap(), res("xrenin", True)], 0.8)], 0.45, "bottom")
     caps_over = Row([Column([Cap(block, "xcloc"), Cap(block, "xcven"), Cap(block, "xckick")], 1.8, "left"),
                      Column([Cap(block, "xcamp"), Cap(block, "xcc1"), Cap(block, "xccgate"), Cap(block, "xcsc")],
                             1.8, "left")], 1.8, "top")
