@@ -10,7 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from spice import TRANSIENT, BenchError, chain_includes, echoed, environment, listing, simulate  # noqa: E402
+from spice import (TRANSIENT, BenchError, ambient_start, chain_includes, echoed, environment, listing,  # noqa: E402
+                   simulate)
 
 from measure import devices, spectrum  # noqa: E402
 
@@ -76,6 +77,7 @@ LOW_IMPEDANCE_BASES = {
     "xdut.xfront.basep": (15, "oscillator core, coil to vbb"),
     "xdut.xfront.basen": (15, "oscillator core, coil to vbb"),
     "xdut.vtail": (50, "tail cells on the line driver and its pass"),
+    "xdut.xfront.xbias.no": (1000, "line driver, tied to vtail by Q_off while disabled"),
     "xdut.xfront.xbuf.basep": (63, "buffer followers, stopper and oscillator load"),
     "xdut.xfront.xbuf.basen": (63, "buffer followers, stopper and oscillator load"),
     "xdut.xfront.vcas": (25, "amplifier cascode, vcas rail"),
@@ -148,7 +150,7 @@ def trim_search(folder, includes, npn, mos):
     tails = [path for path, (_, base, _) in npn.items()
              if base == "xdut.vtail" and path.startswith(("xdut.xfront.xosc.", "xdut.xfront.xbuf."))]
     for code in CODES:
-        circuit = SOURCES + trim_levels(code) + front
+        circuit = SOURCES + trim_levels(code) + front + ambient_start(npn)
         saves = " ".join(f"v({net})" for net in devices.nets(npn, mos)) + f" v({reference[0]}) v({reference[1]})"
         text = f"""autodbl front end at trim code {code}
 {includes}
@@ -181,14 +183,15 @@ let late = time ge {TRIM_STOP - 0.6e-9:.4g}
 
 
 def noise_points(sigma):
-    """Two seeded white noise currents as PWL points, NOISE_STEP apart, zero after NOISE_STOP."""
+    """Two seeded white noise currents as PWL points, NOISE_STEP apart, zero at t = 0 and after NOISE_STOP."""
     generator = np.random.default_rng(NOISE_SEED)
     steps = int(round(NOISE_STOP / NOISE_STEP))
     times = np.arange(steps + 1) * NOISE_STEP
     sources = []
     for _ in range(2):
         values = generator.normal(0.0, sigma, steps + 1)
-        values[-1] = 0.0
+        # a current at t = 0 enters the operating point, whose disabled state then fails to converge
+        values[0] = values[-1] = 0.0
         pairs = [f"{t:.4g} {v:.4g}" for t, v in zip(times, values)]
         sources.append("\n+ ".join(" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)))
     return sources
@@ -220,6 +223,8 @@ def chain_run(folder, includes, name, code, npn, mos, stop, start, preset=None):
     circuit = SOURCES + trim_levels(code) + CHAIN.format(scale=ROUTE_SCALE) + start
     if preset:
         circuit += "\n".join(f".ic v({path}.t)={value:.4f}" for path, value in sorted(preset.items())) + "\n"
+    else:
+        circuit += ambient_start(npn)
     cells = doubler_cells(npn)
     wanted = ["vcc", "vlogic", "rfout", "en", "iref", "xdut.xfront.basep", "xdut.xfront.basen", "xdut.xdbl.bp",
               "xdut.xdbl.bn", "xdut.xfront.colp", "xdut.xfront.coln", "xdut.xfront.ampinp", "xdut.xfront.ampinn",
@@ -271,11 +276,11 @@ def pin_lines(stop):
     return lines
 
 
-def read_pins(output):
-    """Each pin's larger settled current, early or late, as a magnitude."""
+def read_pins(output, windows=(0, 1)):
+    """Each pin's larger settled current over the given windows (0 early, 1 late), as a magnitude."""
     pins = {}
     for source in PINS:
-        values = echoed(output, f"pin {source}", 2)
+        values = [echoed(output, f"pin {source}", 2)[window] for window in windows]
         if min(values) <= -1e29:
             raise BenchError(f"the current of {source} was not measured")
         pins[source] = max(abs(value) for value in values)
@@ -436,7 +441,8 @@ def main():
     vce_peak, vce_device = spectrum.peak(held)
     lowz_peak, lowz_device = spectrum.peak(exempt)
     mos_peak, mos_device = spectrum.peak(peaks["mos"])
-    pins = {source: max(a, b) for (source, a), b in zip(read_pins(cold_output).items(),
+    # the cold start's end is not settled: the pull-down strips' own RC still charges EN then
+    pins = {source: max(a, b) for (source, a), b in zip(read_pins(cold_output, (0,)).items(),
                                                         read_pins(steady_output).values())}
 
     print(f"drift_db = {abs(cold_end['p_out_dbm'] - last['p_out_dbm']):.3f}")

@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from spice import TRANSIENT, BenchError, chain_includes, echoed, environment, listing, simulate  # noqa: E402
+from spice import (TRANSIENT, BenchError, ambient_start, chain_includes, echoed, environment, listing,  # noqa: E402
+                   simulate)
 
 from measure import devices, spectrum  # noqa: E402
 
@@ -91,7 +92,7 @@ def run_state(folder, includes, name, npn, mos):
     text = f"""autodbl disabled or released, {name}
 {includes}
 {circuit_of(name)}
-.control
+{ambient_start(npn)}.control
 save {" ".join(f"v({net})" for net in devices.nets(npn, mos))} {gates} i(vcc) i(vlog) {" ".join(f"i({s})" for s in sources)}
 tran {STEP:.3g} {stop:.3g} 0 {STEP:.3g}
 meas tran i_vcc avg i(vcc) from={average_from:.3g} to={stop:.3g}

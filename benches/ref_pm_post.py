@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Phase margin of the line driver from the peaking of its closed-loop response.
 
-The helpers follow the pin onto vref and, through the pass, onto the tail line.
-A follower closes its own loop, so the pin-to-line transfer is its closed-loop
-response, and its peaking over the DC value gives the damping of the loop.
+The error amplifier holds the replica tail at its multiple of IREF by driving
+the tail line through a follower, so the pin-to-line transfer is that loop's
+closed-loop response, and its peaking over the DC value gives its damping.
 """
 
 import math

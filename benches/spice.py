@@ -72,5 +72,15 @@ def echoed(output, name, count=None):
 
 
 def listing(folder, includes, circuit, name="listing"):
-    text = f"autodbl device listing\n{includes}\n{circuit}\n.control\nop\nlisting e\n.endc\n.end\n"
+    # quit ends the batch run without an analysis, which the listing does not need
+    text = f"autodbl device listing\n{includes}\n{circuit}\n.control\nlisting e\nquit\n.endc\n.end\n"
     return devices.parse_listing(simulate(folder, name, text))
+
+
+def ambient_start(npn):
+    """.nodeset lines that start every npn's thermal node at ambient.
+
+    Without them the Newton steps of a large operating point can run a VBIC
+    thermal node away, and the op then fails on a small change of the circuit.
+    """
+    return "\n".join(f".nodeset v({path}.t)=0" for path in sorted(npn)) + "\n"

@@ -49,16 +49,21 @@ xmen_p enl hgate vloc vloc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8
 
 * switched logic rail
 * the header's gate rests at a sixth of VLOGIC when on (|VGS| near 1.1 V at
-* VLOGIC 1.32 V); 37 fF on hg2 holds INV5's overshoot at the enable edge
+* VLOGIC 1.32 V); 37 fF on hg2 holds INV5's overshoot at the enable edge.
+* 5 and 25 kohm bring ven up 2 ns after EN, ahead of the trim gates
 xmhd_n hg2 ena vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmhd_p hg2 ena vloc vloc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xchg2 hg2 vss cap_cmim w=5u l=5u
-xrhead hg2 hgf vss rppd w=0.5u l=38u
-xrheadup1 vlogic headup1 vss rppd w=0.5u l=64u
-xrheadup2 headup1 headup2 vss rppd w=0.5u l=64u
-xrheadup3 headup2 hgf vss rppd w=0.5u l=64u
+xrhead hg2 hgf vss rppd w=0.5u l=9.5u
+xrheadup1 vlogic headup1 vss rppd w=0.5u l=16u
+xrheadup2 headup1 headup2 vss rppd w=0.5u l=16u
+xrheadup3 headup2 hgf vss rppd w=0.5u l=16u
 xmhead ven hgf vlogic vlogic sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xcven ven vss cap_cmim w=20u l=20u
+* 3 um kick from ena: the header's Cgd pulled ven 4 mV under VSS at the enable
+* edge, past 1.32 V across the header at VLOGIC 1.32 V; ena leads hgf and
+* lifts ven first
+xckven ena ven cap_cmim w=3u l=3u
 
 * reference
 * 3.3 kohm under Q1 (0.33 V at 100 uA) makes the Q1-Q2 copy insensitive to VBE

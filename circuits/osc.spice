@@ -209,12 +209,13 @@ xminv1c_p gateb1 drive1 logic logic sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0
 
 * switch gate filters
 * The switch couples some of the second-harmonic common mode into its gate.
-* 2 kohm and 0.2 pF keep most of that ripple off the inverter and settle in
-* 0.4 ns, since the logic only powers up with EN.
-xrgate0 drive0 gate0 vss rppd w=0.5u l=3.6u
-xcgate0 gate0 vss cap_cmim w=12u l=12u
-xrgate1 drive1 gate1 vss rppd w=0.5u l=3.6u
-xcgate1 gate1 vss cap_cmim w=12u l=12u
+* 1 kohm and 0.12 pF keep most of that ripple off the inverter and settle in
+* 0.12 ns, since the logic only powers up with EN and the code must be in place
+* before the oscillator has built up.
+xrgate0 drive0 gate0 vss rppd w=0.5u l=1.8u
+xcgate0 gate0 vss cap_cmim w=9u l=9u
+xrgate1 drive1 gate1 vss rppd w=0.5u l=1.8u
+xcgate1 gate1 vss cap_cmim w=9u l=9u
 
 * decoupling
 * vbb is decoupled at each coil's landing, one capacitor a side

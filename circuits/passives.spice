@@ -23,7 +23,7 @@ cend_b b vss {0.05e-9*len}
 .ends line
 
 
-* Colpitts base coils, Q 15 at 30 GHz, 141 pH at each port with its routes. Each
+* Colpitts base coils, Q 15 at 30 GHz, 139 pH in series at each port with its routes. Each
 * coil has a line on each end: the drawn length from the port to the oscillator's
 * edge plus 10 um, 23.5 um at the base and 11 um at the vbb landing.
 .subckt tank_coils basep basen vbb vss l=122p route_scale=1
@@ -37,7 +37,8 @@ xroutevn coilvn vbb vss line len={11u*route_scale}
 
 * Match feed coil, Q 15 at 60 GHz, from the doubler's col and vfeed ports on its top
 * edge. The col route counts the 44 um of TopMetal1 from the collector bus to the
-* port, whose inductance the extraction leaves out, and 10 um to the coil.
+* port, whose inductance the extraction leaves out, and 10 um to the coil: 63 pH in
+* series between the ports.
 .subckt feed_coil col vfeed vss l=31p route_scale=1
 xroutecol col coilcol vss line len={54u*route_scale}
 xcoil coilfeed coilcol vss coil l={l} q=15 f0=60g
@@ -46,7 +47,8 @@ xroutefeed coilfeed vfeed vss line len={10u*route_scale}
 
 * Amplifier load coils, Q 15 at 30 GHz, from the output tabs on the amplifier's top
 * edge to VCC. Each output route counts the 26 um from the cascode collectors up the
-* tab to the edge and 10 um to the coil; the VCC end lands 10 um away.
+* tab to the edge and 10 um to the coil; the VCC end lands 10 um away: 47 pH in
+* series from each output to VCC.
 .subckt load_coils outp outn vcc vss l=24p route_scale=1
 xroutep outp coilp vss line len={36u*route_scale}
 xcoilp coilvp coilp vss coil l={l} q=15 f0=30g

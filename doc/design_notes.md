@@ -29,6 +29,38 @@ much as the drive, and the budget closes inside the window.
 
 ## Bias
 
+The bias block is a ratio mirror. Q1 takes IREF over 3.3 kohm, and Q2 copies it into
+R_A, five 1.48 kohm units (0.74 V at 100 uA). Q3, a tail cell with its 237 ohm and its base on
+vtail, carries its current into R_B, one R_A unit drawn 1.3 % short. An error pair compares the
+two drops and drives vtail through the follower Q6, so Q3 carries 5 x IREF, and so does every
+tail cell on the line, since they are the same cell at the same base voltage. Q3c and Q2c
+cascode the two sides, and Q3c holds Q3's collector near the tails' own VCE (VCC less two VBE),
+so Q3 runs at the tails' density and VCE and warms as they do. The tails' self-heating therefore
+moves the replica with them and the loop takes it out. R_A and R_B sit on a switched sense rail
+(vsw), which is off with EN low, and Q_off ties the driver's base to vtail, so with EN low no
+current flows from VCC into the line. vbb and vamp are diodes under VCC with sinks on vtail,
+and vcas is VCC through 35 ohm.
+
+BIAS_TABLE
+
+**The header saw 1.324 V at ff_cold (extracted chain).** With EN low, ven sits at VSS and
+the header PMOS has the whole of VLOGIC across it, 1.32 V at ff_cold. At the enable edge its
+gate falls, and its Cgd pulled ven 3.7 mV under VSS before the header conducted. Fix: a 3 um
+cap_cmim from ena to ven. ena rises before the header's gate falls, so ven is lifted first, and
+a scratch run of the same cold start gave 1.31996 V (extracted, ff_cold).
+
+**The trim code arrived after the oscillator had started.** ven reached 90 % only 3.1 ns after
+EN at tt, because the header's gate fell through 20 kohm and the trim gates then followed
+through 2 kohm and 0.2 pF. The oscillator ran on code 0 from 1.3 ns and stepped to its code
+between 3 and 4.5 ns, its amplitude dipping 1.5 dB at tt and 3 dB at ff_cold (osc_hold, chain,
+extracted), and its frequency moving 1.4 GHz at the output. Fix: the header's gate divider at a
+quarter of its resistance (5 and 25 kohm, 44 uA from VLOGIC while enabled), which brings ven to
+90 % 2.0 ns after EN in the bias block at tt (scratch run, extracted), and 1 kohm and 0.12 pF on
+each trim gate in the oscillator.
+
+The entries below come from the earlier bias block, a diode stack on the pin with helpers
+onto vref and PMOS passes, which the ratio mirror replaced.
+
 **Saturated npn switches stop the transient.** The first bias used npn13G2 switches, driven
 hard into saturation, for the helper base, the class-B stack and the ground of a VBE
 multiplier that made vamp. With EN high at time zero, ngspice stopped at the first time point
@@ -286,43 +318,46 @@ wiring (amp block bench). The drive at ss corners fell to 0.25 V.
 
 ## Doubler
 
-The doubler holds its own average current. Its 16 cells (8 a side, 8 ohm of rsil
-under each emitter) share one emitter node, vse, and 20 tail cells on vtail, the
-same cell as every other tail, pull 100 x IREF out of it. The cells then act as
+The doubler holds its own average current. Its 20 cells (10 a side, 8 ohm of rsil
+under each emitter) share one emitter node, vse, and 16 tail cells on vtail, the
+same cell as every other tail, pull 80 x IREF out of it. The cells then act as
 followers onto vse, which rides about one VBE under the peak of the bases, so the
 average current stays a ratio of IREF whatever the drive, the base bias or the
 cells' temperature, and the conversion moves with the drive only as the
 conduction angle does. A 1.2 pF cap_cmim on a Metal5 plane under the tail rows
 holds vse at 61 GHz, where the two sides' currents add (at 30.5 GHz they cancel
 there). vdbl only sets headroom now: a diode from vfeed puts it one VBE under
-vfeed, and a tail cell sinks 0.5 mA from it, so vse lands 0.46 to 0.72 V over the
+vfeed, and a tail cell sinks 0.5 mA from it, so vse lands 0.55 to 0.82 V over the
 corners. With vtail at 0 V every path from VCC to VSS in the block runs through
-an off tail cell. The feed coil is 55 pH, with 10 um of route (a line model)
-at each end, 65 pH at the block's ports.
+an off tail cell. The feed coil is 31 pH between two line models: 54 um on col
+(the 44 um of TopMetal1 from the collector bus up to the port on the top edge,
+whose inductance the extraction leaves out, and 10 um to the coil) and 10 um on
+vfeed, 63 pH of series inductance at the ports.
 
-Figures below come from `signoff run signoff/dbl.toml -j 2` (SIGNOFF PASS) on the
-extracted block with the stand-in tail line, the feed coil and its routes, the
-chain's 50 um output line and a 50 ohm source a side, unless a line names a
-scratch run (schematic, 1.5 ns, thermal nodes preset but not iterated).
+Figures below come from `signoff run signoff/dbl.toml -j 2` (SIGNOFF PASS, run on
+2026-12-21) on the extracted block with the stand-in tail line (one tail cell at
+5 x IREF), the feed coil and its routes, the chain's output line and a 50 ohm
+source a side.
 
 | Figure (extracted) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| output at 0.35 V drive (dBm), dbl_block | +1.77 | +0.74 | -0.30 | +3.67 |
-| output at 0.25 V drive (dBm), dbl_hold | -0.45 | -1.39 | -2.61 | +1.60 |
-| output at 0.40 V drive (dBm), dbl_hold | +2.51 | +1.46 | +0.48 | +4.34 |
-| output change, 0.25 to 0.40 V (dB), dbl_hold | 2.96 | 2.85 | 3.10 | 2.74 |
-| VCC current (mA), dbl_block | 10.15 | 9.08 | 8.79 | 11.34 |
-| peak current a cell at 0.35 V (mA), dbl_block | 2.38 | 2.12 | 1.97 | 2.83 |
-| peak VCE of a cell at 0.35 V (V), dbl_block | 1.97 | 2.00 | 1.79 | 2.15 |
-| vse (V), dbl_block | 0.66 | 0.46 | 0.63 | 0.72 |
-| cells' rise over ambient (K), dbl_block | 9.3 | 9.2 | 8.6 | 9.7 |
-| 30.5 GHz spur at 0.35 V (dBc), dbl_block | -53.4 | -52.0 | -49.7 | -56.6 |
-| overshoot on a 5 % reference step (%), dbl_step | 0.18 | 0.20 | 0.29 | 0.16 |
-| settling of that step within 5 % (ns), dbl_step | 1.20 | 1.32 | 1.35 | 1.04 |
-| cold start: peak current a cell (mA), dbl_start | 2.37 | 2.11 | 1.96 | 2.85 |
-| cold start: output at 90 % of settled (ns), dbl_start | 3.25 | 3.25 | 3.32 | 3.22 |
-| match loss at 61 GHz (dB), dbl_match | 0.90 | 0.86 | 0.86 | 0.97 |
-| 30.5 GHz rejection of the match (dB), dbl_match | 14.9 | 13.8 | 13.6 | 16.3 |
+| output at 0.35 V drive (dBm), dbl_block | +0.72 | -0.23 | -1.23 | +2.47 |
+| output at 0.25 V drive (dBm), dbl_hold | -1.19 | -2.03 | -3.24 | +0.69 |
+| output at 0.40 V drive (dBm), dbl_hold | +1.35 | +0.36 | -0.57 | +3.05 |
+| output change, 0.25 to 0.40 V (dB), dbl_hold | 2.54 | 2.39 | 2.67 | 2.35 |
+| VCC current (mA), dbl_block | 8.26 | 7.40 | 7.21 | 9.20 |
+| peak current a cell at 0.35 V (mA), dbl_block | 1.70 | 1.53 | 1.43 | 2.00 |
+| peak VCE of a cell at 0.35 V (V), dbl_block | 1.87 | 1.90 | 1.70 | 2.03 |
+| vse (V), dbl_block | 0.76 | 0.55 | 0.73 | 0.82 |
+| cells' rise over ambient (K), dbl_block | 7.7 | 7.6 | 7.3 | 8.0 |
+| 30.5 GHz spur at 0.35 V (dBc), dbl_block | -53.4 | -50.6 | -51.1 | -54.8 |
+| overshoot on a 5 % reference step (%), dbl_step | 0.21 | 0.22 | 0.28 | 0.21 |
+| settling of that step within 5 % (ns), dbl_step | 1.18 | 1.29 | 1.33 | 1.02 |
+| cold start: peak current a cell (mA), dbl_start | 1.70 | 1.52 | 1.41 | 2.03 |
+| cold start: vdbl over its settled value (mV), dbl_start | 721 | 662 | 772 | 665 |
+| cold start: output at 90 % of settled (ns), dbl_start | 3.22 | 3.22 | 3.25 | 3.16 |
+| match loss at 61 GHz (dB), dbl_match | 0.93 | 0.88 | 0.88 | 1.00 |
+| 30.5 GHz rejection of the match (dB), dbl_match | 15.1 | 13.9 | 13.7 | 16.5 |
 
 The limit of the held-output row, 3.5 dB for drive from 0.25 to 0.40 V, is what
 is left of the 8 dB window between -3 dBm at the slow corners and +5 dBm at
@@ -404,6 +439,20 @@ its settled 1.32 V only after about 4.5 ns (dbl_start, tt), 0.72 to 0.82 V over 
 at first. The current is held all the while, and the output reaches 90 % of its
 settled amplitude at 3.25 ns at tt and ss_cold, before the drive is complete at
 3.5 ns; a faster vdbl would cost another sink.
+
+**The chain at ff_cold with 110 uA ran the cells past 3 mA.** With 20 tails (100 x IREF)
+on 8 cells a side, the cells that the drive turns on hardest carried over 3 mA at their peak
+in the chain's cold start, and the output stood well over the +5 dBm at which the tied
+collectors stay under 3.0 V. Fix: 16 tails (80 x IREF) on 10 cells a side. The chain's
+scratch run at ff_cold then gave 2.75 mA a cell and +5.81 dBm (extracted, the previous bias
+block), and the rows above. This gives back part of the margin at 0.25 V of drive (-3.24 dBm
+at ss_hot), which the chain does not reach, since its drive is about 0.31 to 0.35 V.
+
+**The match moved when the col route was counted.** The extraction gives the 44 um of
+TopMetal1 from the collector bus up to col its capacitance but not its inductance, about
+22 pH. With the port on the top edge and that length in the col line model, the 55 pH coil
+put the match off centre. Fix: 31 pH, with the shunt capacitor trimmed to 2 um and a 3.6 um
+slot; the loss is 0.88 to 1.00 dB over the corners (dbl_match).
 
 The entries below come from the previous revision, whose bases sat on a fixed
 fraction of the bias line.
