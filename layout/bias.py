@@ -1,6 +1,7 @@
 # Bias block layout: kit PCells in rows by function, wired on channel tracks under a VSS plane and a VCC plane
 
 import argparse
+from itertools import dropwhile
 import os
 import re
 import sys
@@ -31,8 +32,7 @@ SUPPLIES = ("vcc", "vss")
 WIRE = 0.3
 PITCH = 0.6
 CHANNEL_EDGE = 0.7
-ROW_GAP = 0.8
-LANE_PITCH = 0.7
+LANE_PITCH = 0.6
 
 # floorplan
 MARGIN = 2.0
@@ -48,8 +48,24 @@ TM1_SPACE = 1.7
 HOLE = 2.0
 HOLE_PITCH = 24.0
 
+# caps over the field: left edge and depth under the field's top, and the x of
+# each plate's tab (top, then bottom unless on VSS), which differ between caps
+# that stand one over another, so that their stubs pass
+CAPS = [("xcloc", 0.0, 0.0, (13.0,)), ("xcven", 0.0, 35.1, (15.0,)), ("xckick", 0.0, 60.2, (17.0, 18.5)),
+        ("xcamp", 32.5, 0.0, (12.0,)), ("xcc1", 32.5, 25.1, (6.6, 10.4)), ("xccgate", 32.5, 47.2, (5.0,)),
+        ("xchg2", 32.5, 66.3, (3.0,)), ("xcdis", 39.5, 66.3, (1.25, 1.25)), ("xcsc", 32.5, 76.4, (1.0,))]
+
+# High-impedance nets keep a free track and a free lane from every other net:
+# the EN input behind 5 kohm, whose gate sits within 15 mV of the stress limit
+# when EN is at 1.32 V, the R_A node (7.4 kohm, a pole near the loop's
+# crossover), the error pair's other base, and the weak taps and gates. The
+# EN input and the header's gate keep two, and so does hgate, whose edge at
+# enable would otherwise push the header's gate past the stress limit.
+QUIET = {"enin", "na", "nb", "hgf", "dis", "g3", "bbk", "ampk", "g1", "sc2", "ec", "cc"}
+QUIETER = {"enin", "hgf", "hgate"}
+
 # nets joined by a Metal2 strap between neighbouring pads
-STRAPPED = {f"enpd{index}" for index in range(1, 20)} | {"headup1", "headup2"}
+STRAPPED = {f"enpd{index}" for index in range(1, 20)} | {"headup1", "headup2", "ra1", "ra3", "ra4"}
 
 
 def snap(value):
@@ -394,6 +410,10 @@ class Mos(Item):
         frame.rect("Metal2", pad)
         frame.pin(gate, "Metal2", pad, "up", f"{self.name}.g")
 
+        # a substrate tie under the middle of a long NMOS, whose ends lie over 20 um from it
+        if block.model(self.name) == "sg13_lv_nmos" and self.active.width() > 30.0:
+            Tap().draw(block, self.origin_x + self.active.center().x - 0.5, y - self.bottom - 1.55)
+
 
 class Res(Item):
     """A straight rppd standing up, its terminals on Metal2 pads below and above."""
@@ -554,15 +574,31 @@ class Well(Item):
         block.rect("NWell", box(left - 0.24, bottom, right + 1.24, top))
 
 
-# Wiring. Every row of devices has a channel above and below it. A pin's stub
-# runs straight up or down on its own layer to its net's track in that
-# channel, one Metal3 track a net, in the channel's order. Nets that meet in
-# more than one channel join on a Metal4 lane in the band between the
-# resistor field and the device rows. Supplies go up on via stacks.
+# Wiring. The devices stand in two stacks of rows, the resistor field and the
+# long-channel rows on the left, the rest on the right, and every row has a
+# channel above and below it. A pin's stub runs straight up or down on its own
+# layer to its net's track in that channel, one Metal3 track a net, in the
+# channel's order. Nets that meet in more than one channel join on a Metal4
+# lane in the band between the stacks. Supplies go up on via stacks.
+
+def spaced(nets):
+    """The nets in order with free slots either side of each quiet net."""
+    slots = []
+    for net in nets:
+        free = 2 if net in QUIETER else 1 if net in QUIET else 0
+        trailing = len(slots) - len(list(dropwhile(lambda slot: slot is None, reversed(slots))))
+        if slots:
+            slots += [None] * (free - trailing)
+        slots.append(net)
+        slots += [None] * free
+    return slots
+
 
 class Channel:
-    def __init__(self, name):
+    def __init__(self, name, stack, level):
         self.name = name
+        self.stack = stack
+        self.level = level
         self.pins = []
         self.tracks = []
         self.low = self.high = 0.0
@@ -578,7 +614,7 @@ class Channel:
         supplies = [net for net in SUPPLIES if net in up | down]
         self.tracks = [slot for net in supplies for slot in (net, None)]
         others = (up | down) - set(SUPPLIES)
-        self.tracks += sorted(others & (up - down)) + sorted(others & up & down) + sorted(others & (down - up))
+        self.tracks += spaced(sorted(others & (up - down)) + sorted(others & up & down) + sorted(others & (down - up)))
 
     def span(self):
         return 2 * CHANNEL_EDGE + max(0, len(self.tracks) - 1) * PITCH
@@ -605,22 +641,49 @@ def stub(block, pin, y):
         high = low + 0.6 if y > start else high
         low = high - 0.6
     shape = block.rect(layer, box(pin.x - half, low, pin.x + half, high))
-    block.cut("Via2" if layer == "Metal2" else "Via3", pin.x, y)
     return layer, shape
 
 
-def assign(rows, field):
-    """Channels with their pins and tracks, and the nets that need a lane."""
-    channels = [Channel(f"channel {index}") for index in range(len(rows) + 1)]
-    for index, pins in enumerate(rows):
-        for pin in pins:
-            if pin.net not in STRAPPED:
-                channels[index + (pin.side == "down")].pins.append(pin)
-    for pin in field:
-        if pin.net not in STRAPPED:
-            channels[-1 if pin.side == "down" else 0].pins.append(pin)
-    for net, index in PORTS.items():
-        channels[index].pins.append(Pin(net, "port", box(0, 0, 0, 0), "port", f"port.{net}"))
+def drops(block, layer, cut, points, along):
+    """Vias at the points, one for each run of points under 0.6 um apart, the run joined on `layer`.
+
+    `along` is "x" for points on one track, "y" for points on one lane.
+    """
+    half = WIRE / 2
+    points = sorted(points, key=lambda point: point[0] if along == "x" else point[1])
+    run = []
+    for point in points + [None]:
+        if run and (point is None or abs(point[along == "y"] - run[-1][along == "y"]) >= 0.6):
+            first, last = run[0], run[-1]
+            if len(run) > 1:
+                if along == "x":
+                    block.rect(layer, box(first[0] - half, first[1] - half, last[0] + half, first[1] + half))
+                else:
+                    block.rect(layer, box(first[0] - 0.25, first[1] - half, first[0] + 0.25, last[1] + half))
+            block.cut(cut, first[0], first[1])
+            run = []
+        if point is not None:
+            run.append(point)
+
+
+def assign(stacks):
+    """Channels with their pins and tracks, and the nets that need a lane.
+
+    A stack of n rows has n + 1 channels, channel k above row k; the left
+    stack's channels run from its pins to the lanes, the right stack's from
+    the lanes to its pins.
+    """
+    channels = []
+    for side, rows in zip(("left", "right"), stacks):
+        own = [Channel(f"{side} channel {index}", side, index) for index in range(len(rows) + 1)]
+        for index, pins in enumerate(rows):
+            for pin in pins:
+                if pin.net not in STRAPPED:
+                    own[index + (pin.side == "down")].pins.append(pin)
+        for net, (stack, index) in PORTS.items():
+            if stack == side:
+                own[index].pins.append(Pin(net, "port", box(0, 0, 0, 0), "port", f"port.{net}"))
+        channels += own
     for channel in channels:
         channel.order([pin for pin in channel.pins if pin.side == "down"],
                       [pin for pin in channel.pins if pin.side != "down"])
@@ -631,48 +694,69 @@ def assign(rows, field):
     return channels, sorted(net for net, count in found.items() if count > 1)
 
 
-def draw_wires(block, channels, lanes, right_edge, supply_x):
+def draw_wires(block, channels, lanes, edges_x, supply_x, bridge_x):
+    """Tracks, stubs and lanes.
+
+    Left tracks meet their lanes on Metal3. Right tracks cross the band on
+    Metal5 from a via stack at bridge_x, so that they pass the left tracks
+    that run into the band at the same height.
+    """
     half = WIRE / 2
     stubs = []
     track_y = {}
-    for index, channel in enumerate(channels):
+    bridge_y = {}
+    for channel in channels:
+        edge = edges_x[channel.stack]
         for net in channel.tracks:
             if net is None:
                 continue
             y = channel.y(net)
             xs = []
+            ends = {"Metal2": [], "Metal4": []}
             for pin in channel.pins:
                 if pin.net != net:
                     continue
                 if pin.side == "port":
-                    xs.append(right_edge)
+                    xs.append(edge)
                     continue
                 xs.append(pin.x)
                 stubs.append((net,) + stub(block, pin, y))
-            if net in lanes:
+                ends[stubs[-1][1]].append((pin.x, y))
+            drops(block, "Metal2", "Via2", ends["Metal2"], "x")
+            drops(block, "Metal4", "Via3", ends["Metal4"], "x")
+            if net in lanes and channel.stack == "left":
                 xs.append(lanes[net])
-                block.cut("Via3", lanes[net], y)
                 track_y.setdefault(net, []).append(y)
+            elif net in lanes:
+                bridge = bridge_x + 0.8 * (channel.tracks.index(net) % 2)
+                xs.append(bridge)
+                block.cut("Via3", bridge, y)
+                block.rect("Metal4", box(bridge - 0.25, y - 0.25, bridge + 0.25, y + 0.25))
+                block.rect("Via4", box(bridge - 0.095, y - 0.095, bridge + 0.095, y + 0.095))
+                block.rect("Metal5", box(lanes[net] - 0.25, y - half, bridge + 0.25, y + half))
+                block.rect("Via4", box(lanes[net] - 0.095, y - 0.095, lanes[net] + 0.095, y + 0.095))
+                bridge_y.setdefault(net, []).append(y)
             if net in SUPPLIES:
                 xs.append(supply_x)
                 block.stacks.append((net, snap(supply_x), snap(y)))
             if len(xs) < 2:
                 raise LayoutError(f"{net} has a lone pin in {channel.name}")
             block.rect("Metal3", box(min(xs) - 0.25, y - half, max(xs) + 0.25, y + half))
-            if PORTS.get(net) == index:
-                block.rect("Metal2", box(right_edge - 1.0, y - half, right_edge + 0.25, y + half))
-                block.cut("Via2", right_edge, y)
-                block.label("Metal2", net, right_edge - 0.5, y)
+            if PORTS.get(net) == (channel.stack, channel.level):
+                block.rect("Metal2", box(edge - 0.6, y - half, edge + 0.6, y + half))
+                block.cut("Via2", edge, y)
+                block.label("Metal2", net, edge, y)
     for net, x in lanes.items():
-        ys = track_y[net]
+        ys = track_y.get(net, []) + bridge_y.get(net, [])
         block.rect("Metal4", box(x - half, min(ys) - 0.25, x + half, max(ys) + 0.25))
+        drops(block, "Metal3", "Via3", [(x, y) for y in track_y.get(net, [])], "y")
 
     # two stubs of different nets that pass within spacing of each other
     for i, (net, layer, shape) in enumerate(stubs):
         grown = shape.enlarged(pya.DVector(0.21, 0.21))
         for other_net, other_layer, other in stubs[i + 1:]:
             if other_layer == layer and other_net != net and grown.overlaps(other):
-                raise LayoutError(f"stubs of {net} and {other_net} meet on {layer} at {shape.center()}")
+                raise LayoutError(f"stubs of {net} and {other_net} meet on {layer}: {shape} {other}")
 
 
 def draw_straps(block, pins):
@@ -695,7 +779,7 @@ def draw_stacks(block):
         block.stack("Metal5" if net == "vss" else "TopMetal1", x, y)
 
 
-def draw_planes(block, area):
+def draw_planes(block, area, band):
     dbu = block.layout.dbu
 
     def region(boxes, grow=0.0):
@@ -723,7 +807,7 @@ def draw_planes(block, area):
 
     islands = [box(x - 0.35, y - 0.31, x + 0.35, y + 0.31) for net, x, y in block.stacks if net == "vcc"]
     whole = region([area])
-    vss = whole - region(block.keepout, 0.6) - region(islands, ISLAND_SPACE) - region(holes)
+    vss = whole - region(block.keepout, 0.6) - region(islands, ISLAND_SPACE) - region(holes) - region([band], 0.4)
     vss = vss.sized(-110).sized(110)
     block.top.shapes(block.layer(VSS_PLANE)).insert(vss)
     vcc = whole - region(block.tm1_keepout, TM1_SPACE) - region(holes)
@@ -748,96 +832,102 @@ def floorplan(block):
 
     # resistor field with the caps over it; the EN divider folds up and down
     chain = [res(f"xrenpd{index}", index % 2 == 1) for index in range(20, 0, -1)]
-    field = Row([res("xrctl", True), res("xrcc"), res("xrec"), res("xrcbc"), res("xrhead"),
-                 res("xrheadup3"), res("xrheadup2", True), res("xrheadup1"), res("xrloc")]
-                + chain + [res("xrenin", True)], 0.45, "bottom")
-    caps = [(0.0, [("xcloc", (2.0,)), ("xcven", (4.0,)), ("xckick", (6.0, 8.0))]),
-            (32.5, [("xcamp", (9.0,)), ("xcc1", (6.4, 7.8)), ("xccgate", (5.0,)), ("xchg2", (3.6,)),
-                    ("xcsc", (2.2,)), ("xcdis", (1.25, 1.25))])]
+    field = Row([res("xrheadup1"), res("xrheadup2", True), res("xrheadup3"), res("xrhead"), Space(1.0),
+                 res("xrenin"), Space(1.5), res("xrctl", True)]
+                + chain + [res("xrloc"), res("xrcbc")], 0.45, "bottom")
+    # long-channel keepers and the disable PMOS under the field
+    left = [field,
+            Row([Tap(), mos("xmbbk"), mos("xmbbl"), Tap()]),
+            Row([Tap(), mos("xmampk"), mos("xmampl"), Tap()]),
+            Row([Well(block, ["xmdis_p"], "pinl"), Tap()])]
 
-    rows = [
-        Row([Well(block, ["xmps", "xmtrickle", "xmg1", "xmg2"], "vcc"), Well(block, ["xmpc"], "m"),
-             mos("xmg3"), mos("xmg4"), Tap(), npn("xqkeep"), npn("xqc"), mos("xsc"), mos("xsc2"),
-             Well(block, ["xmtie"], "pinl")], 0.8, "top"),
-        Row([res("xrtap1"), res("xrtap2"), mos("xs1"), npn("xq2c"), npn("xq1", "xr1"), npn("xq3", "xr3"),
-             npn("xq2", "xr2", True), npn("xq3c"), mos("xs2"), Tap(),
-             res("xra1"), res("xra2", True), res("xrb", True), res("xra3"), res("xra4", True), res("xra5")],
+    # Q1 and Q2 either side of the replica, R_B among the R_A units, the
+    # error pair mirrored about its middle
+    right = [
+        Row([mos("xmg3"), mos("xmg4"), Tap(), npn("xq5", "xre5", True), npn("xq4", "xre4"), res("xrtail"),
+             Well(block, ["xmpd", "xmpo"], "vsw"), Well(block, ["xmps", "xmtrickle", "xmg1", "xmg2"], "vcc"),
+             Well(block, ["xmpc"], "m")], 0.8, "top"),
+        Row([res("xrcc", True), res("xrec"), res("xrtap1"), res("xrtap2"), mos("xs1"), npn("xq1", "xr1"), npn("xq3", "xr3"),
+             npn("xq2", "xr2", True), npn("xq2c"), res("xra1"), res("xra2", True), res("xrb"), res("xra3"),
+             res("xra4", True), res("xra5"), npn("xq3c"), mos("xs2"), Tap()], 0.8, "top"),
+        Row([npn("xqc"), Well(block, ["xmtie"], "pinl"), npn("xqkeep"), mos("xsc"), mos("xsc2"), npn("xqcb"), npn("xqcbs", "xrcbs"), res("xrz"),
+             Tap(), npn("xq6"), res("xrc6"), res("xrpd"), npn("xqoff"), mos("xmdis_n"), mos("xmnobleed")],
             0.8, "top"),
-        Row([npn("xqcb"), npn("xqcbs", "xrcbs"), npn("xq5", "xre5", True), npn("xq4", "xre4"), res("xrtail"),
-             Well(block, ["xmpd", "xmpo"], "vsw"), res("xrz"), Tap(), mos("xmnobleed")], 0.8, "top"),
-        Row([npn("xq6"), res("xrc6"), res("xrpd"), npn("xqoff"), mos("xmdis_n"), Tap(),
-             Well(block, ["xmdis_p"], "pinl"), mos("xmloc")], 0.8, "top"),
         Row([npn("xqbb1"), npn("xqbb2"), res("xrbbs"), npn("xqbbs1", "xrbbe1"), npn("xqbbs2", "xrbbe2"),
-             npn("xqamp"), res("xramps"), npn("xqamps", "xrampe"), res("xrcas"), Tap(),
-             mos("xmbbk"), mos("xmbbl")], 0.8, "top"),
-        Row([mos("xmampk"), mos("xmampl"), Tap(), Well(block, ["xmin_p", "xmena_p", "xmhg_p", "xmen_p", "xmhd_p"], "vloc"),
+             npn("xqamp"), res("xramps"), npn("xqamps", "xrampe"), res("xrcas"), Tap(), mos("xmloc")], 0.8, "top"),
+        Row([Well(block, ["xmin_p", "xmena_p", "xmhg_p", "xmen_p", "xmhd_p"], "vloc"),
              mos("xmin_n"), mos("xmena_n"), mos("xmhg_n"), mos("xmen_n"), mos("xmhd_n"), Tap(),
              Well(block, ["xmhead"], "vlogic")], 0.8, "top"),
     ]
-    return field, caps, rows
+    return left, right
 
 
-PORTS = {"vtail": 3, "vbb": 5, "vamp": 5, "vcas": 5, "ven": 6, "vlogic": 6, "iref": 1, "en": 0}
+PORTS = {"en": ("left", 1), "iref": ("right", 2), "vtail": ("right", 2), "vbb": ("right", 3),
+         "vamp": ("right", 3), "vcas": ("right", 3), "ven": ("right", 4), "vlogic": ("right", 5)}
 
 
-def draw_devices(block, x, y, heights):
-    """The field, its caps and the rows, with the channels' heights given from the top down."""
-    field, caps, rows = floorplan(block)
-    top = y + sum(heights) + sum(row.height for row in rows)
+def draw_stack(block, rows, x, top, heights, field=None):
+    """Rows from the top down below channels of the given heights; each row's pins and the channels' edges."""
     edges = [top]
-    row_pins = []
+    pins = []
     for height, row in zip(heights, rows):
         top -= height
         before = len(block.pins)
+        block.routed_supplies = row is field
         row.draw(block, x, top - row.height)
-        row_pins.append(block.pins[before:])
+        block.routed_supplies = False
+        pins.append(block.pins[before:])
         edges += [top, top - row.height]
         top -= row.height
-    edges.append(top - heights[-1])
+    return pins, edges
 
-    field_top, field_bottom = edges[1], edges[-2]
-    if any(heights) and field.height > field_top - field_bottom + 1e-6:
-        raise LayoutError(f"the field is {field.height:.1f} um tall, the rows leave {field_top - field_bottom:.1f}")
-    # the field lies under caps, so its supply pins join tracks that end on stacks beside it
+
+def draw_devices(block, lanes_x, devices_x, heights):
+    """Both stacks and the caps over the field; returns the pins and the channels' edges of each stack.
+
+    The field lies under caps, so its supply pins join tracks that end on
+    stacks beside it.
+    """
+    left, right = floorplan(block)
+    totals = [sum(height) + sum(row.height for row in rows) for height, rows in zip(heights, (left, right))]
+    top = MARGIN + max(totals)
+    left_pins, left_edges = draw_stack(block, left, MARGIN, top, heights[0], left[0])
+    right_pins, right_edges = draw_stack(block, right, devices_x, top, heights[1])
     before = len(block.pins)
-    block.routed_supplies = True
-    field.draw(block, MARGIN, field_top - field.height)
-    block.routed_supplies = False
-    for offset, column in caps:
-        top = field_top
-        for name, tabs in column:
-            cap = Cap(block, name, tabs)
-            cap.draw(block, MARGIN + offset, top - cap.height)
-            top -= cap.height + 1.8
-    field_pins = block.pins[before:]
-    field_right = MARGIN + max(field.width, max(offset + max(block.size(name) + 1.2 for name, _ in column)
-                                                for offset, column in caps))
-    return rows, row_pins, field_pins, edges, field_right
+    for name, x, y, tabs in CAPS:
+        cap = Cap(block, name, tabs)
+        cap.draw(block, MARGIN + x, left_edges[1] - y - cap.height)
+    left_pins[0] += block.pins[before:]
+    left_right = MARGIN + max([row.width for row in left] + [x + block.size(name) + 1.2 for name, x, _, _ in CAPS])
+    return (left_pins, right_pins), (left_edges + [MARGIN], right_edges + [MARGIN]), left_right, right
 
 
 def build(devices):
-    # a trial to learn each channel's tracks, the lanes and the field's width
+    # a trial to learn each channel's tracks, the lanes and the left stack's width
     trial = Block(devices)
-    rows, row_pins, field_pins, _, field_right = draw_devices(trial, 0.0, 0.0, [0.0] * 7)
-    channels, lane_nets = assign(row_pins, field_pins)
-    heights = [channel.span() for channel in channels]
-    lanes_x = field_right + FIELD_GAP
-    devices_x = lanes_x + len(lane_nets) * LANE_PITCH + FIELD_GAP
+    stacks, _, left_right, _ = draw_devices(trial, 0.0, 0.0, ([0.0] * 5, [0.0] * 6))
+    channels, lane_nets = assign(stacks)
+    heights = ([channel.span() for channel in channels if channel.stack == "left"],
+               [channel.span() for channel in channels if channel.stack == "right"])
+    lanes_x = left_right + FIELD_GAP
+    devices_x = lanes_x + len(spaced(lane_nets)) * LANE_PITCH + FIELD_GAP
 
     block = Block(devices)
-    rows, row_pins, field_pins, edges, _ = draw_devices(block, devices_x, MARGIN, heights)
+    stacks, edges, _, right_rows = draw_devices(block, lanes_x, devices_x, heights)
     missing = block.missing()
     if missing:
         raise LayoutError(f"not placed: {' '.join(missing)}")
-    channels, lane_nets = assign(row_pins, field_pins)
-    for index, channel in enumerate(channels):
-        channel.high, channel.low = edges[2 * index], edges[2 * index + 1]
-    lanes = {net: lanes_x + index * LANE_PITCH for index, net in enumerate(lane_nets)}
-    right = devices_x + max(row.width for row in rows) + MARGIN
+    channels, lane_nets = assign(stacks)
+    for channel in channels:
+        own = edges[channel.stack == "right"]
+        channel.high, channel.low = own[2 * channel.level], own[2 * channel.level + 1]
+    lanes = {net: lanes_x + index * LANE_PITCH for index, net in enumerate(spaced(lane_nets)) if net}
+    right = devices_x + max(row.width for row in right_rows) + MARGIN
 
     draw_straps(block, block.pins)
-    draw_wires(block, channels, lanes, right - 1.0, lanes_x - FIELD_GAP + SUPPLY_X)
-    area = box(0, 0, right, edges[0] + MARGIN)
+    bridge_x = devices_x - FIELD_GAP + 1.0
+    draw_wires(block, channels, lanes, {"left": 0.75, "right": right - 1.0}, left_right + SUPPLY_X, bridge_x)
+    area = box(0, 0, right, edges[0][0] + MARGIN)
 
     # ground and supply ports at the left corners
     Tap().draw(block, 0.5, 0.5)
@@ -847,7 +937,7 @@ def build(devices):
     block.stacks.append(("vcc", 1.0, snap(top - 1.0)))
     block.label("Metal2", "vcc", 1.0, top - 1.0)
     draw_stacks(block)
-    draw_planes(block, area)
+    draw_planes(block, area, box(lanes_x - 0.5, MARGIN, bridge_x + 1.3, area.top - MARGIN))
     return block
 
 
