@@ -20,9 +20,12 @@ STEP = 50e-12
 STOP = 200e-9
 EDGE = 3e-9
 AVERAGE_FROM = 180e-9
-# a released TRIM pin decays through its pull-down with the chain on, which is
-# read once it has settled
+# A released TRIM pin decays through its 0.81 Mohm and the input's 120 fF, about
+# 0.1 us, longer than a run of the oscillating chain can last: the release run
+# gives the pins' currents and the stress, and the floating pins' level is read
+# at the operating point with both pins open and EN high.
 TRIM_STOP = 20e-9
+FLOAT_STOP = 3.5e-9
 
 SUPPLIES = """
 vcc vcc 0 {vdd}
@@ -55,6 +58,7 @@ STATES = {
                 "cen en 0 20f\n"),
     "trim_release": ("{vlogic}", {"en": ("{vlogic}", False), "trim1": ("{vlogic}", True),
                                   "trim0": ("{vlogic}", True)}, "cen en 0 20f\n"),
+    "trim_float": ("{vlogic}", {"en": ("{vlogic}", False), "trim1": None, "trim0": None}, "cen en 0 20f\n"),
 }
 # the states in which the IP must be off, with their VCC current read at 180-200 ns
 DISABLED = ("fall", "nologic", "float", "release")
@@ -86,8 +90,8 @@ def pin_lines(name, sources, stop):
 
 def run_state(folder, includes, name, npn, mos):
     sources = sources_of(name)
-    stop = TRIM_STOP if name == "trim_release" else STOP
-    average_from = stop - 2e-9 if name == "trim_release" else AVERAGE_FROM
+    stop = {"trim_release": TRIM_STOP, "trim_float": FLOAT_STOP}.get(name, STOP)
+    average_from = stop - 2e-9 if name.startswith("trim") else AVERAGE_FROM
     gates = " ".join(f"v({gate})" for gate in TRIM_GATES)
     text = f"""autodbl disabled or released, {name}
 {includes}
@@ -131,7 +135,9 @@ def main():
         if name == "fall":
             print(f"i_vlogic_off_ua = {i_vlogic:.4f}")
         if name == "trim_release":
-            print(f"trim_gate_released_v = {max(gates):.4f}")
+            print(f"trim_gate_at_release_end_v = {max(gates):.4f}")
+        if name == "trim_float":
+            print(f"trim_gate_floating_v = {max(gates):.4f}")
         for source, value in pins.items():
             print(f"pin_{source[1:]}_{name}_ua = {value:.4f}")
             pin = "trim" if source.startswith("vtrim") else "en"

@@ -29,9 +29,11 @@ xrenpd20 enpd19 vss vss rppd w=0.5u l=82u
 
 * local logic rail
 * 40 kohm and 1.35 pF: VLOGIC reaches the logic through a 54 ns filter, so its
-* steps do not ring the logic past 1.32 V; the diode bleeds about 1 uA
+* steps do not ring the logic past 1.32 V. The diode bleeds about 1.7 uA and holds
+* vloc 5 % under VLOGIC: the input inverter's own feedthrough lifts enb 30 mV
+* over vloc at the enable edge
 xrloc vlogic vloc vss rppd w=0.5u l=77u
-xmloc vloc vloc vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmloc vloc vloc vss vss sg13_lv_nmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcloc vloc vss cap_cmim w=30u l=30u
 
 * input inverter and buffers
@@ -141,7 +143,9 @@ xmg1 g1 g1 vcc vcc sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 xmg2 cgate cgate g1 vcc sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmg3 cgate pinl g3 vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmg4 g3 pinl vss vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xccgate cgate vss cap_cmim w=14u l=14u
+* 0.94 pF: the cascode's gate charge pulled cgate 0.5 V down as the rail fell
+* at disable, and the switch then saw 1.37 V (1.44 V at ff_cold)
+xccgate cgate vss cap_cmim w=25u l=25u
 xrctl vcc ctl vss rppd w=1u l=64u
 xckick hgate ctl cap_cmim w=20u l=20u
 xqc cc pinl ec vss npn13G2 Nx=1

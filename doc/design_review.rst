@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They
 worked cases by hand on the kit's npn13G2 parameters and simulated nothing. A second reading
-of the plan added S1 and S2, and a review of the first chain as built added F1 to F5 and the
-smaller items at the end. Each finding below names the run that covers it and what that run
+of the plan added S1 and S2, a review of the first chain as built added F1 to F5 and the
+smaller items at the end, and reviews of the drawn chain and of the revised plan added G1 to G5
+and H1 to H5. Each finding below names the run that covers it and what that run
 shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks, from the
 ``signoff run`` named in the README, unless a row says otherwise.
 
@@ -141,18 +142,88 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
      - likely blocks p_out extracted
      - 2 x 0.38 pF split capacitors and 0.9 ohm to a trap pin whose route (a line model in
        the top level, about 7 pH) is the inductance, Q near 2.
-     - ``chain`` row ``cm2f`` (open: 19 to 27 mV against 20 mV); ``make trap`` runs the chain
-       at tt with the route 0.7 and 1.4 times as long: p_out -0.36 and +1.00 dBm against
-       +0.22 dBm, common mode 22.5 and 38.1 mV against 26.9 mV (extracted, run outside CI on
-       this revision).
+     - ``chain`` row ``cm2f`` (open, see ``signoff/pending``). The trap's route scales with
+       every other route in ``make routes`` (G2 below).
+
+   * - G1
+     - t_on was read against the 18-20 ns amplitude while the carrier kept rising for 50 ns.
+     - blocks t_on
+     - Every steady figure from a thermal steady state: the chain bench presets each npn's
+       thermal node from its own dissipation at the end of an 8 ns cold start and runs up to
+       two 6 ns steady runs. t_on is read on the cold start against the steady amplitude, and
+       the output is held (G3).
+     - ``tests/test_spectrum.py`` reads an envelope with an 11 ns tail and 0.38 dB to come at
+       20 ns as 10.67 ns, not 7.08 ns. Rows ``t_on``, ``drift`` (cold start's end against the
+       steady run) and ``settle``. @@THERMAL@@
+   * - G2
+     - The feed coil and the load coils landed inside their blocks with no route.
+     - blocks p_out
+     - Ports on the block edges; every coil has a line model on each end (its drawn length to
+       the edge plus 10 um), and the match, the tank and the load were re-centred on them.
+     - The chain at every corner with the routes. @@ROUTES@@
+   * - G3
+     - IREF's range was never simulated, and the tails did not follow IREF in ratio.
+     - blocks p_out and vce_peak_lowz
+     - Corners carry iref (90 uA at ss, 110 uA at ff); the bias is a ratio mirror with a
+       replica tail cell, and the doubler's average current is 80 x IREF.
+     - Every row at the corners with their iref. ``signoff/bias.toml`` row ``tail_ratio``
+       (at most 3 % from 90 to 110 uA): @@RATIO@@
+   * - G4
+     - The model bench read its I2 and V_out from the chain it is compared with.
+     - fakes model_agreement
+     - A cascade of block models; the next revision builds it.
+     - Open, in the next revision's drawn core and model.
+   * - G5
+     - The TRIM and EN pins drew 13 and 36 uA from their drivers.
+     - costs margin
+     - An always-on pull-down of at least 0.8 Mohm on each pin ahead of a minimum-size input
+       stage.
+     - ``off`` rows ``en_pin`` and ``trim_pin`` (at most 2 uA, every state): @@PINS@@
+   * - H1
+     - A replica alone leaves the doubler tripling the drive's spread: 13.5 to 15 dB against a
+       window of about 8 dB.
+     - blocks p_out or vce_peak_lowz
+     - The doubler's average current is held, by its tail cells rather than a loop; the
+       sensitivity budget is in ``doc/design_notes.md`` (Output sensitivity).
+     - ``dbl_hold`` (``signoff/dbl.toml``): 2.35 to 2.67 dB of output for 0.25 to 0.40 V of
+       drive, about 0.6 dB per dB. The chain: @@SPREAD@@
+   * - H2
+     - A servo on the doubler's average current winds vdbl up while the doubler is undriven.
+     - blocks t_on, 3 mA a cell
+     - No loop: the tail cells hold the current from the enable edge, and vdbl only sets
+       headroom, so there is nothing to wind up or clamp.
+     - The chain's cold start prints vdbl's overshoot and the peak current a cell from time
+       zero, row ``dbl_cell_start`` (at most 3 mA): @@START@@
+   * - H3
+     - Route lines on the base coils pull code 0 under 58 GHz at ss_hot unless the tank is
+       re-centred.
+     - blocks f_out
+     - Base coils of 122 pH with 23.5 and 11 um of route, 139 pH at each port.
+     - ``make routes``: the chain at ss_hot and ff_cold on codes 0 and 3 with every route 0.7
+       and 1.3 times as long. @@H3@@
+   * - H4
+     - 2 uA at 1.32 V needs at least 660 kohm; a switched pull-down leaves a released pin
+       floating.
+     - blocks the floating-EN rows and t_on
+     - Always-on pull-downs (0.84 Mohm on EN, 0.81 Mohm on each TRIM pin) ahead of
+       minimum-size input stages.
+     - ``off`` states "release" (EN high, then released) and "trim_release" (both TRIM pins
+       released with EN high), rows ``off_current_release`` and ``trim_release_low``:
+       @@RELEASE@@ Row ``t_on``.
+   * - H5
+     - The cascade model repeats errors already measured.
+     - puts model_agreement at risk
+     - Block runs driven by the upstream block's recorded waveforms; the next revision.
+     - Open, with G4.
 
 Smaller items of the same review: the R10 and S1 rows above carried wrong text (R1's figures
 and 5 kohm), now rewritten for the current design. The trim switches are two mirrored halves
 each, with equal junction area on both bases, and are drawn so. The oscillator's own bench is
 gone (it did not finish on the extracted blocks); its rows moved to the chain's trim runs,
 which load the amplifier with the real doubler as the chain does. The line driver's stability
-is row ``ref_pm`` (at least 45 degrees): the reference itself is now an open diode stack with no
-loop, and the line driver is an emitter follower whose pin-to-line response shows its damping.
+is row ``ref_pm`` (at least 45 degrees): the ratio mirror's error amplifier drives the line
+through a follower, and its pin-to-line response shows the loop's damping; the bias block's own
+configuration gives the loop's phase margin directly (row ``bias_loop_pm``).
 The start-up stress is no longer a figure apart: both stress rows cover the whole run, each
 for its own group of devices.
 
@@ -193,7 +264,11 @@ own current, and its highest VCE while it conducts. The rule allows 0.3.
      - 1.11 V
      - under 0.001
    * - Doubler (bp, bn)
-     - 200 ohm
-     - 2.94 V at the collector peak, when the cell is off
-     - 200 x 0.04 S x 0.018 = 0.14 (average current's slope against bias, at the average VCE
+     - 143 ohm
+     - @@DBLVCE@@ at the collector peak, when the cell is off
+     - 143 x 0.04 S x 0.018 = 0.10 (average current's slope against bias, at the average VCE
        of 2.3 V)
+   * - Line driver (no)
+     - 1 kohm, Q_off to vtail while disabled
+     - @@Q6VCE@@ with EN low, about 1.0 V enabled
+     - 1 kohm x 0.5 mS x 0.019 = 0.01 (13 nA of collector current while disabled)

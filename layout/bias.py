@@ -53,7 +53,8 @@ HOLE_PITCH = 24.0
 # that stand one over another, so that their stubs pass
 CAPS = [("xcloc", 0.0, 0.0, (13.0,)), ("xcven", 0.0, 35.1, (15.0,)), ("xckick", 0.0, 60.2, (17.0, 18.5)),
         ("xcamp", 32.5, 0.0, (12.0,)), ("xcc1", 32.5, 25.1, (6.6, 10.4)), ("xccgate", 32.5, 47.2, (5.0,)),
-        ("xchg2", 32.5, 66.3, (3.0,)), ("xcdis", 39.5, 66.3, (1.25, 1.25)), ("xcsc", 32.5, 76.4, (1.0,))]
+        ("xchg2", 60.0, 0.0, (3.0,)), ("xcdis", 67.0, 0.0, (1.25, 1.25)), ("xcsc", 71.5, 0.0, (1.0,)),
+        ("xckven", 77.2, 0.0, (1.5, 1.5))]
 
 # High-impedance nets keep a free track and a free lane from every other net:
 # the EN input behind 5 kohm, whose gate sits within 15 mV of the stress limit

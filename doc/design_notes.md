@@ -526,7 +526,8 @@ cells warm after EN and the doubler multiplies the drive's rise about three time
 held bias (6.3 ns at tt on the first run of this chain), degenerated amplifier tails and doubler
 emitters (4.5 ns at tt, 7.0 ns at ff_cold), degenerated oscillator tails (4.8 ns at tt, 7.1 ns
 at ff_cold). A bias that warms with the tails, or a doubler drive that does not follow the
-amplifier's tail current, is the next step. Open.
+amplifier's tail current, is the next step. Fixed by the ratio mirror and the held doubler,
+and now read against a thermal steady state (next entry).
 
 **The chain bench took 13 CPU-minutes on the schematic.** Fix: reltol 1e-3 in the chain's own
 decks (over 5 ns at tt it moved p_out by 0.05 dB and the frequency by 0.2 %) and tank noise
@@ -560,6 +561,52 @@ the internal nets that benches read (tail emitters, the doubler's emitters).
 **The oscillator bench did not finish on the extracted blocks.** Its loop over codes with the
 bias switched off and on ran past 30 minutes. Fix: the chain's trim runs report the tails'
 least VCE while oscillating, the chain covers every MOS device, and the bench is gone.
+
+**t_on was read against an unsettled carrier.** The carrier kept rising for about 50 ns as
+the cells warmed, so a 20 ns run read t_on against a value that was still moving. Fix: the
+chain bench starts from EN low for 8 ns, presets every npn's thermal node from its own
+dissipation over the cold start's last 2 ns (mean rise plus the rest of a 4.87 ns exponential),
+and runs up to two 6 ns steady runs from the preset, the second only if the first moved the
+output over 0.05 dB or left a cell over 2 K from its target. Every steady figure comes from the
+last steady run and t_on from the cold start against it. `make thermal` runs the cold start
+to 50 ns beside the preset: @@THERMALNOTE@@
+
+**An operating point failed on a small change of the circuit.** At tt the cold start's
+operating point (EN low) failed with "timestep too small" on a bias npn, once with the tank
+noise's first sample in the circuit and again after the header's divider changed, while the same
+deck without either converged. The Newton steps ran a thermal node away. Fix: every chain and
+off deck that starts from an operating point without a thermal preset sets each npn's thermal
+node to ambient with .nodeset, and the tank noise starts at zero. The listing deck no longer
+runs an operating point at all.
+
+**The EN pin read 4.45 uA at the end of the cold start** (ff_cold, extracted). The pin's
+0.84 Mohm pull-down is twenty rppd strips, whose own capacitance still charged 6 to 8 ns
+after the edge. The settled current is 1.80 uA. Fix: the chain reads each pin from the cold
+start only ahead of the enable edge, and high from the steady runs.
+
+**Routes.** Each coil and line now has a line model of its route (a pi section of 0.5 pH and
+0.1 fF a um): the base coils 23.5 and 11 um, the feed coil 54 and 10 um, the load coils 36 and
+10 um, the oscillator's collectors 94 um to the buffer, the buffer to the amplifier 40 um, the
+amplifier to the doubler 50 um, the output 50 um and the trap 14 um. `make routes` runs the
+chain at ss_hot and ff_cold on codes 0 and 3 with every route 0.7 and 1.3 times as long
+(extracted, the bias block as schematic, scratch runs of the target's commands before the
+last change to the bias block's disable path, which is off in these runs):
+
+| Corner, code, routes | f_out (GHz) | p_out (dBm) | t_on (ns) | cm2f (mV) |
+|---|---|---|---|---|
+| ss_hot, 0, 0.7 | 61.64 | -0.84 | 1.54 | 10.8 |
+| ss_hot, 0, 1.3 | 59.26 | -2.90 | 1.54 | 44.3 |
+| ss_hot, 3, 0.7 | 56.78 | -3.82 | 1.50 | 2.4 |
+| ss_hot, 3, 1.3 | 54.66 | +0.10 | 3.09 | 40.5 |
+| ff_cold, 0, 0.7 | 67.65 | +4.84 | 0.84 | 15.3 |
+| ff_cold, 0, 1.3 | 65.01 | +2.59 | 0.72 | 82.1 |
+| ff_cold, 3, 0.7 | 62.73 | +3.28 | 0.69 | 5.8 |
+| ff_cold, 3, 1.3 | 60.32 | +5.11 | 1.21 | 72.2 |
+
+Code 0 stays above 58 GHz at ss_hot with routes 1.3 times as long, and the code the bench
+picks (0 at ss_hot, 3 at ff_cold) stays in band at both ends, at -2.90 to +5.11 dBm. The
+longer routes move the output's peak down with the tank, so at ss_hot code 3 gains and code 0
+loses. The 2f common mode follows the trap's route most of all.
 
 ## Model
 
