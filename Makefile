@@ -54,7 +54,7 @@ routes: layout
 thermal: layout
 	mkdir -p build/thermal
 	for corner in tt ff_cold; do \
-		echo "AUTODBL_COLD_STOP=50e-9 signoff sim signoff/autodbl.toml chain --corner $$corner --samples 0 -j 1 --out build/thermal/$$corner > build/thermal/$$corner.log 2>&1"; \
+		echo "AUTODBL_COLD_STOP=50e-9 signoff sim corners/thermal.toml chain --corner $$corner --samples 0 -j 1 --out build/thermal/$$corner > build/thermal/$$corner.log 2>&1"; \
 	done | xargs -P $(JOBS) -I{} sh -c '{}'; \
 	for corner in tt ff_cold; do grep -h '^chain ' build/thermal/$$corner.log | tr ',' '\n' | grep -E 'p_out_dbm|cold_p_out_dbm|cold_stop_ns' | tr '\n' ' '; echo " ($$corner)"; done
 

@@ -48,7 +48,9 @@ HOLD_FROM = 3e-9
 STEADY_STOP = 6e-9
 STEADY_RUNS = 2
 STEADY_SETTLE_DB = 0.05
-PRESET_TOLERANCE = 2.0
+# 4 K: a first run that left up to 3.3 K on a bias sink moved p_out 0.03 to 0.05 dB in a
+# second run at every corner (extracted), at 5 CPU-minutes a run
+PRESET_TOLERANCE = 4.0
 # rth cth of one Nx = 1 npn13G2 in the kit (11.35 kK/W, 0.429 pJ/K)
 THERMAL_TAU = 4.869e-9
 

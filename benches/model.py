@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from chain import FRONT, SOURCES, TARGET_GHZ, trim_levels, trim_search  # noqa: E402
-from spice import TRANSIENT, BenchError, chain_includes, echoed, environment, listing, simulate  # noqa: E402
+from spice import (TRANSIENT, BenchError, ambient_start, chain_includes, echoed, environment, listing,  # noqa: E402
+                   simulate)
 
 from measure import spectrum  # noqa: E402
 from model import chain_model  # noqa: E402
@@ -74,7 +75,7 @@ set wr_vecnames
     return [folder / f"{name}{index}.txt" for index in range(len(levels))]
 
 
-def driven(folder, includes, quiet, code, f_osc):
+def driven(folder, includes, quiet, code, f_osc, ambient):
     """The whole chain with its bases driven apart at f_osc, four swings.
 
     Every stage is read at its own ports in the same runs, with the impedances
@@ -85,7 +86,7 @@ def driven(folder, includes, quiet, code, f_osc):
     oscillator's bases held by the drive, gives the noise on the doubler bases
     at f_osc and at the output at 2 f_osc.
     """
-    circuit = SOURCES + trim_levels(code) + DRIVEN.format(f=f_osc)
+    circuit = SOURCES + trim_levels(code) + DRIVEN.format(f=f_osc) + ambient
     saves = ("v(xdut.xfront.basep) v(xdut.xfront.basen) v(xdut.xfront.colp) v(xdut.xfront.coln) i(vdrive) "
              "v(xdut.xdbl.bp) v(xdut.xdbl.bn) i(vprobe_p) i(vprobe_n) v(rfout)")
     files = sweep(folder, "driven", includes, circuit, OSC_SWINGS, saves, DRIVEN_STOP)
@@ -123,7 +124,7 @@ echo density $&density
     return {name: np.array(values) for name, values in curves.items()}, densities
 
 
-def tank(folder, includes, code, f_osc):
+def tank(folder, includes, code, f_osc, ambient):
     """The tank's loss, the slope of its susceptance with the core, and the noise across the bases.
 
     The loss is Re(Y) at f_osc with the tails held off (vtail at VSS), so that
@@ -145,7 +146,7 @@ echo gcoils $&g
     g_coils = echoed(simulate(folder, "coil", coil), "gcoils")[0]
     probe = "iprobe xdut.xfront.basen xdut.xfront.basep dc 0 ac 1\n"
     across = "1/(v(xdut.xfront.basep)-v(xdut.xfront.basen))"
-    front = SOURCES + trim_levels(code) + FRONT + "ven en_src 0 {vlogic}\n" + probe
+    front = SOURCES + trim_levels(code) + FRONT + "ven en_src 0 {vlogic}\n" + probe + ambient
     loss = f"""autodbl model, tank loss with the tails off
 {includes}
 {front}vtailoff xdut.vtail 0 dc 0
@@ -177,14 +178,14 @@ echo noisein $&s_in
     return g_coils, g_loss, echoed(output, "slope")[0], echoed(output, "noisein")[0]
 
 
-def transistors(folder, includes, code, f_osc):
+def transistors(folder, includes, code, f_osc, ambient):
     """The whole chain free-running at the code, 5 ns from the operating point with EN high."""
     circuit = SOURCES + trim_levels(code) + """xdut vcc vlogic 0 iref en trim1 trim0 rfout autodbl
 rload rfout 0 50
 ven en_src 0 {vlogic}
 * one differential kick starts the symmetric oscillator
 ikick xdut.xfront.basep xdut.xfront.basen pulse(0 200u 10p 5p 5p 10p 1)
-"""
+""" + ambient
     saves = "v(rfout) v(xdut.xfront.basep) v(xdut.xfront.basen)"
     text = f"""autodbl model, transistor chain
 {includes}
@@ -218,8 +219,12 @@ def main():
     code = spectrum.nearest_code(frequencies, TARGET_GHZ)
     f_osc = frequencies[code] / 2 * 1e9
 
-    curves, densities = driven(folder, transient, includes, code, f_osc)
-    g_coils, g_tank, slope, s_in = tank(folder, includes, code, f_osc)
+    # every deck starts its thermal nodes at ambient: its operating point can fail without
+    driven_npn, _ = listing(folder, transient, SOURCES + trim_levels(code) + DRIVEN.format(f=f_osc),
+                            name="listing_driven")
+    chain_npn = {path: nets for path, nets in driven_npn.items() if path.startswith("xdut.")}
+    curves, densities = driven(folder, transient, includes, code, f_osc, ambient_start(driven_npn))
+    g_coils, g_tank, slope, s_in = tank(folder, includes, code, f_osc, ambient_start(npn))
     g_core = curves["admittance"].real - g_tank
     stages = {
         "f_osc": f_osc,
@@ -245,7 +250,7 @@ def main():
     # this run's noise parameters, for the phase-noise curve (make phase_noise)
     (folder / "model_noise.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
-    measured = transistors(folder, transient, code, f_osc)
+    measured = transistors(folder, transient, code, f_osc, ambient_start(chain_npn))
     print(f"p_out_transistor_dbm = {measured['p_out_dbm']:.3f}")
     print(f"p_out_error_db = {abs(figures['p_out_model_dbm'] - measured['p_out_dbm']):.3f}")
 

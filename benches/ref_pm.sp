@@ -3,7 +3,7 @@ Line driver stability: pin-to-line transfer with the chain enabled
 .include circuits/passives.spice
 .include circuits/autodbl.spice
 .include benches/iref_source.spice
-.option gmin=1e-10 rshunt=1e9
+.option gmin=1e-10 rshunt=1e9 itl1=500 itl2=200
 
 vcc vcc 0 {vdd}
 vccref vccref 0 {vdd}

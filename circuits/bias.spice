@@ -3,9 +3,10 @@
 .subckt bias vcc vlogic vss iref en vtail vbb vamp vcas ven
 
 * enable input
-* 5 kohm in series and 0.84 Mohm to VSS in twenty straight 42 kohm strips: EN's
-* driver sees under 2 uA at 1.32 V, a floating pin reads low, enin sits at 99 % of EN
-xrenin en enin vss rppd w=0.5u l=9.5u
+* 2.5 kohm in series and 0.84 Mohm to VSS in twenty straight 42 kohm strips: EN's
+* driver sees under 2 uA at 1.32 V, a floating pin reads low, enin sits at 99.7 %
+* of EN and follows it in about 0.15 ns through the wiring on enin
+xrenin en enin vss rppd w=0.5u l=4.75u
 xrenpd1 enin enpd1 vss rppd w=0.5u l=82u
 xrenpd2 enpd1 enpd2 vss rppd w=0.5u l=82u
 xrenpd3 enpd2 enpd3 vss rppd w=0.5u l=82u
@@ -40,8 +41,10 @@ xcloc vloc vss cap_cmim w=30u l=30u
 * minimum-size input stage; INV2 drives the five gates on ena; INV3 pulls hgate
 * down hard and up weakly, so that the ctl kick is fast at enable and Q_c's VCE
 * stays low at disable
-xmin_n enb enin vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmin_p enb enin vloc vloc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the input pair's NMOS is the wider: its low threshold and stronger pull-down
+* bring ena up 0.45 ns sooner at ss_hot
+xmin_n enb enin vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmin_p enb enin vloc vloc sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmena_n ena enb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmena_p ena enb vloc vloc sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmhg_n hgate ena vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u

@@ -205,7 +205,7 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
      - 2 uA at 1.32 V needs at least 660 kohm; a switched pull-down leaves a released pin
        floating.
      - blocks the floating-EN rows and t_on
-     - Always-on pull-downs (0.84 Mohm on EN, 0.81 Mohm on each TRIM pin) ahead of
+     - Always-on pull-downs (0.84 Mohm on EN and 0.79 Mohm on each TRIM pin, behind 5 and 20 kohm) ahead of
        minimum-size input stages.
      - ``off`` states "release" (EN high, then released) and "trim_release" (both TRIM pins
        released with EN high), rows ``off_current_release`` and ``trim_release_low``:

@@ -16,16 +16,14 @@ sys.path.insert(0, str(ROOT))
 
 from measure import spectrum  # noqa: E402
 from measure.sparam import mixed_mode, read_wrdata, rollett  # noqa: E402
-from model import phase_noise  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 BLOCKS = ("bias", "osc", "buf", "amp", "dbl")
 CHECK = ROOT / "build/signoff/autodbl/spec"
-CODES = ROOT / "build/codes"
-NOISE = ROOT / "build/pn/spec/model"
 OUT = ROOT / "doc"
-CHAIN_STOP = 20e-9
+COLD_STOP = 8e-9
+STEADY_STOP = 6e-9
 WINDOW = 2e-9
 
 
@@ -42,17 +40,17 @@ def save(figure, name):
     print(f"wrote doc/{name}")
 
 
-def chain_record():
+def chain_record(name):
     names = ["v(rfout)", "vosc", "v(en)", "pdc", "vdrive"]
-    time, records = spectrum.read_waveform(need(CHECK / "chain/tt/chain.txt"), names)
+    time, records = spectrum.read_waveform(need(CHECK / f"chain/tt/{name}.txt"), names)
     return time, dict(zip(names, records))
 
 
 def output_spectrum(time, records):
     rfout, vosc = records["v(rfout)"], records["vosc"]
-    f_osc = spectrum.fundamental(time, vosc, CHAIN_STOP - WINDOW, CHAIN_STOP)
+    f_osc = spectrum.fundamental(time, vosc, STEADY_STOP - WINDOW, STEADY_STOP)
     periods = int(WINDOW * f_osc)
-    start = CHAIN_STOP - periods / f_osc
+    start = STEADY_STOP - periods / f_osc
     step = 1 / (64 * f_osc)
     grid, sample = spectrum.uniform(time, rfout, start, start + periods / f_osc, step)
     sample = sample[:-1]
@@ -70,7 +68,7 @@ def output_spectrum(time, records):
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("power into 50 ohm (dBm)")
     axis.set_ylim(-100, 10)
-    axis.set_title("RFOUT at tt, code 1, 18-20 ns (extracted, chain bench)", fontsize=9)
+    axis.set_title("RFOUT at tt, code 1, thermal steady state (extracted, chain bench)", fontsize=9)
     axis.grid(alpha=0.3)
     save(figure, "plot_spectrum.png")
 
@@ -78,12 +76,12 @@ def output_spectrum(time, records):
 def start_up(time, records):
     enable = records["v(en)"]
     edge = spectrum.edge_time(time, enable, 0.5 * float(enable[-1]))
-    f_osc = spectrum.fundamental(time, records["vosc"], CHAIN_STOP - WINDOW, CHAIN_STOP)
+    f_osc = spectrum.fundamental(time, records["vosc"], COLD_STOP - WINDOW, COLD_STOP)
     figure, axes = plt.subplots(4, 1, figsize=(6, 6.4), sharex=True)
     rows = (("v(rfout)", 2, "RFOUT 2f (dBm)"), ("vosc", 1, "base swing (V, diff. peak)"),
             ("vdrive", 1, "doubler drive (V, peak)"))
     for axis, (name, order, label) in zip(axes, rows):
-        centres, amplitudes = spectrum.envelope(time, records[name], f_osc, order, edge, CHAIN_STOP)
+        centres, amplitudes = spectrum.envelope(time, records[name], f_osc, order, edge, COLD_STOP)
         values = [spectrum.power_dbm(a) for a in amplitudes] if name == "v(rfout)" else amplitudes
         axis.plot((centres - edge) * 1e9, values, "k-", linewidth=0.9)
         axis.set_ylabel(label, fontsize=8)
@@ -91,12 +89,12 @@ def start_up(time, records):
     axes[0].set_ylim(-30, 5)
     grid, power = spectrum.period_average(time, records["pdc"], 1 / f_osc, 0.1e-12)
     # the sliding window is whole from half a period in from the record's end
-    after = (grid >= edge) & (grid <= CHAIN_STOP - 0.5 / f_osc)
+    after = (grid >= edge) & (grid <= COLD_STOP - 0.5 / f_osc)
     axes[3].plot((grid[after] - edge) * 1e9, power[after] * 1e3, "k-", linewidth=0.9)
     axes[3].set_ylabel("supply power (mW),\nperiod average", fontsize=8)
     axes[3].set_xlabel("time after the EN edge (ns)")
     axes[3].grid(alpha=0.3)
-    axes[0].set_title("Start-up at tt, code 1, from EN (extracted, chain bench)", fontsize=9)
+    axes[0].set_title("Start-up at tt, code 1, from EN: the cold start (extracted, chain bench)", fontsize=9)
     save(figure, "plot_startup.png")
 
 
@@ -106,22 +104,18 @@ def figures_of(log):
 
 
 def trim():
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    figure, axis = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
-        runs = [figures_of(CODES / f"{corner}-{code}/spec/chain/{corner}/command.log") for code in range(4)]
-        codes = range(4)
-        top.plot(codes, [run["f_out_ghz"] for run in runs], "o-", color=COLOURS[corner], label=corner)
-        bottom.plot(codes, [run["p_out_dbm"] for run in runs], "o-", color=COLOURS[corner], label=corner)
-    top.axhspan(58, 64, color="0.9", zorder=0)
-    top.set_ylabel("output frequency (GHz)")
-    bottom.axhline(-6, color="0.5", linestyle="--", linewidth=0.8)
-    bottom.set_ylabel("output power (dBm)")
-    bottom.set_xlabel("trim code (TRIM1, TRIM0)")
-    bottom.set_xticks(range(4))
-    top.legend(fontsize=8, ncol=4)
-    top.set_title("Every code at every corner (extracted, chain bench, make codes)", fontsize=9)
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
+        run = figures_of(CHECK / f"chain/{corner}/command.log")
+        axis.plot(range(4), [run[f"f_code{code}_ghz"] for code in range(4)], "o-", color=COLOURS[corner],
+                  label=corner)
+    axis.axhspan(58, 64, color="0.9", zorder=0)
+    axis.set_ylabel("output frequency (GHz)")
+    axis.set_xlabel("trim code (TRIM1, TRIM0)")
+    axis.set_xticks(range(4))
+    axis.legend(fontsize=8, ncol=4)
+    axis.set_title("Every code at every corner (extracted, the chain bench's trim runs)", fontsize=9)
+    axis.grid(alpha=0.3)
     save(figure, "plot_trim.png")
 
 
@@ -143,21 +137,6 @@ def stability():
     for axis in (top, bottom):
         axis.grid(alpha=0.3, which="both")
     save(figure, "plot_amp_stability.png")
-
-
-def noise():
-    figure, axis = plt.subplots(figsize=(6, 3.6))
-    for corner in CORNERS:
-        values = phase_noise.curve(need(NOISE / f"{corner}/model_noise.json").parent)
-        axis.semilogx(phase_noise.OFFSETS, values, color=COLOURS[corner], label=corner)
-    axis.plot([10e6], [-95], "kv")
-    axis.annotate("limit at 10 MHz, ss_hot", (10e6, -95), textcoords="offset points", xytext=(6, 2), fontsize=8)
-    axis.set_xlabel("offset (Hz)")
-    axis.set_ylabel("L at the output (dBc/Hz)")
-    axis.legend(fontsize=8)
-    axis.set_title("Phase noise: Leeson-type model estimate on .noise (extracted blocks, make phase_noise)", fontsize=9)
-    axis.grid(alpha=0.3, which="both")
-    save(figure, "plot_phase_noise.png")
 
 
 def layout():
@@ -187,12 +166,11 @@ def layout():
 
 def main():
     OUT.mkdir(exist_ok=True)
-    time, records = chain_record()
-    output_spectrum(time, records)
-    start_up(time, records)
+    runs = figures_of(CHECK / "chain/tt/command.log")["steady_runs"]
+    output_spectrum(*chain_record(f"steady{runs:.0f}"))
+    start_up(*chain_record("cold"))
     trim()
     stability()
-    noise()
     layout()
 
 

@@ -41,7 +41,46 @@ moves the replica with them and the loop takes it out. R_A and R_B sit on a swit
 current flows from VCC into the line. vbb and vamp are diodes under VCC with sinks on vtail,
 and vcas is VCC through 35 ohm.
 
-BIAS_TABLE
+Figures from `signoff run signoff/bias.toml -j 4` (SIGNOFF PASS, 2026-12-21) on the extracted
+block, loaded by the 64 tail cells of the line and the cells on vbb, vamp and vcas
+(`benches/bias_line_load.spice`). Each operating point includes the cells' self-heating, so the
+ratio is read at thermal steady state, with the replica as warm as the tails.
+
+| Figure (extracted) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| worst tail error against 5 x IREF, IREF 90 to 110 uA (%) | 0.40 | 0.79 | 0.68 | 0.66 |
+| IREF pin under VCC, least of EN high and low (V) | 1.13 | 0.90 | 0.99 | 1.27 |
+| loop phase margin (deg) | 56.9 | 60.1 | 60.3 | 55.3 |
+| peak VCE, bases not held low (V) | 1.45 | 1.55 | 1.34 | 1.50 |
+| peak VCE, bases held low (V) | 2.50 | 2.37 | 2.37 | 2.62 |
+| peak sg13_lv voltage, VLOGIC 0 to 1.32 V (V) | 1.311 | 1.311 | 1.311 | 1.310 |
+| EN current at 1.32 V (uA) | 1.57 | 1.44 | 1.41 | 1.75 |
+
+The layout (`layout/bias.py`, 225.7 x 138.6 um) puts the resistor field with the capacitors
+over it on the left and the device rows on the right. Each pin drops straight to its net's own
+Metal3 track in the channel beside its row, and nets that meet in several channels join on
+Metal4 lanes between the two sides. Q1 and Q2 stand mirrored on either side of the replica Q3,
+R_B among the R_A units, and the error pair and its PMOS load are mirrored pairs. The channels
+keep one track a net, which makes the block about 2.5 times the area of its devices.
+
+**The loop's phase margin fell to 40.5 degrees at ff_cold in the first drawn cut.** The R_A
+node (7.4 kohm) carried about 50 fF of wire. Fix: the error pair sits over the R_A and R_B
+resistors and the node keeps a free track from its neighbours, about 8.5 fF; 55 to 60 degrees.
+
+**Q_c reached 1.69 V of VCE at the enable edge in the same cut.** Its collector net carried
+about 30 fF through 10 kohm. Fix: its resistors and the tie PMOS beside it; 1.39 V at ss_hot.
+
+**The switch of the sense rail saw 1.37 V at disable (1.44 V at ff_cold).** As vsw and the
+node between the switch and its cascode fell, the 120 um cascode's gate charge pulled cgate
+down 0.5 V, and the node followed it (off bench, tt, and a scratch run of the bias block,
+schematic). Fix: 0.94 pF on cgate in place of 0.3 pF, 1.13 V at tt and 1.15 V at ff_cold in
+the scratch run.
+
+**The input inverter's output rose over 1.32 V at the enable edge.** With VLOGIC at 1.32 V
+the local rail sat only 18 mV under it, and the rising input fed 30 mV through the
+inverter's own Cgd onto enb (bias_loop, ss_hot, extracted: 1.332 V). Fix: the rail's bleed
+diode at 5 um in place of 20 um, which holds vloc 5 % under VLOGIC for 1.7 uA; enb then peaks
+at 1.287 V in a scratch run of the same deck.
 
 **The header saw 1.324 V at ff_cold (extracted chain).** With EN low, ven sits at VSS and
 the header PMOS has the whole of VLOGIC across it, 1.32 V at ff_cold. At the enable edge its
