@@ -220,8 +220,8 @@ def main():
     f_osc = frequencies[code] / 2 * 1e9
 
     # every deck starts its thermal nodes at ambient: its operating point can fail without
-    driven_npn, _ = listing(folder, transient, SOURCES + trim_levels(code) + DRIVEN.format(f=f_osc),
-                            name="listing_driven")
+    driven_npn, _ = listing(folder, transient, ".param source_amp=0\n" + SOURCES + trim_levels(code)
+                            + DRIVEN.format(f=f_osc), name="listing_driven")
     chain_npn = {path: nets for path, nets in driven_npn.items() if path.startswith("xdut.")}
     curves, densities = driven(folder, transient, includes, code, f_osc, ambient_start(driven_npn))
     g_coils, g_tank, slope, s_in = tank(folder, includes, code, f_osc, ambient_start(npn))

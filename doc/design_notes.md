@@ -647,6 +647,17 @@ picks (0 at ss_hot, 3 at ff_cold) stays in band at both ends, at -2.90 to +5.11 
 longer routes move the output's peak down with the tank, so at ss_hot code 3 gains and code 0
 loses. The 2f common mode follows the trap's route most of all.
 
+**The 2f common mode on the doubler bases is 31 to 39 mV, over the 20 mV row** (extracted,
+chain, the held design). The trap's inductance is its route to VSS, and the route tolerance
+above moves the common mode from 2 to 15 mV at 0.7 times the length to 40 to 82 mV at 1.3
+times. Shortening the trap's route alone (scratch runs of the chain, the bias block as
+schematic) gave 25.9 mV at tt and 16.3 mV at ff_cold with 10 um, and 20.0 mV at tt with 7 um,
+where p_out fell from +3.08 to +2.77 dBm. The route stays at 14 um until the floorplan sets it.
+The common mode costs about 0.6 dB of output: a doubler block run at ss_hot (scratch,
+extracted) driven with the chain's 32 mV at its phase gave -1.41 dBm, and -0.79 dBm with the
+common mode nulled. With the average current held, that is a fixed loss, inside the margins
+of p_out at every corner.
+
 ## Model
 
 These figures come from `signoff sim signoff/autodbl.toml model` on the extracted blocks, at the
