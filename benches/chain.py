@@ -35,6 +35,8 @@ LINE_TOLERANCE = 0.02
 # the stress at the edge. AUTODBL_COLD_STOP lengthens it for the make target
 # that compares its end with the steady run.
 COLD_STOP = float(os.environ.get("AUTODBL_COLD_STOP", "8e-9"))
+# the oscillator's amplitude is held to its settled value from here to the cold start's end
+HOLD_FROM = 5e-9
 
 # The steady run starts with EN high and every npn's thermal node preset to its
 # own dissipation over the cold start's last WINDOW times rth, so that its
@@ -429,11 +431,8 @@ def main():
         t_on_reason = str(error)
     cold_end = window_levels(cold_time, cold_rfout, cold_vosc, COLD_STOP, periods)
     bias_settle, line_times = line_settling(cold_time, cold_lines, 1 / f_osc, edge, COLD_STOP)
-    # the oscillator's amplitude is held to its settled value from t_on on, once the output is up
-    osc_hold_db = None
-    if t_on is not None:
-        _, hold = spectrum.envelope(cold_time, cold_vosc, f_osc, 1, edge + t_on, COLD_STOP)
-        osc_hold_db = float(np.max(np.abs(20 * np.log10(hold / osc_final))))
+    _, hold = spectrum.envelope(cold_time, cold_vosc, f_osc, 1, HOLD_FROM, COLD_STOP)
+    osc_hold_db = float(np.max(np.abs(20 * np.log10(hold / osc_final))))
     vdbl_grid, vdbl_average = spectrum.period_average(cold_time, cold_vdbl, 1 / f_osc, 0.1e-12)
     vdbl_overshoot = float(np.max(vdbl_average)) - vdbl_steady
 
@@ -453,10 +452,10 @@ def main():
     print(f"cold_p_out_dbm = {cold_end['p_out_dbm']:.3f}")
     print(f"cold_stop_ns = {COLD_STOP * 1e9:g}")
     if t_on is None:
-        print(f"t_on and osc_hold not read: the cold start {t_on_reason} (the steady run's amplitude)")
+        print(f"t_on not read: the cold start {t_on_reason} (the steady run's amplitude)")
     else:
         print(f"t_on_ns = {t_on * 1e9:.3f}")
-        print(f"osc_hold_db = {osc_hold_db:.3f}")
+    print(f"osc_hold_db = {osc_hold_db:.3f}")
     print(f"t_bias_settle_ns = {bias_settle * 1e9:.3f}")
     for name, (settle, value) in line_times.items():
         print(f"{name}_v = {value:.4f}")

@@ -160,14 +160,14 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
      - blocks p_out
      - Ports on the block edges; every coil has a line model on each end (its drawn length to
        the edge plus 10 um), and the match, the tank and the load were re-centred on them.
-     - The chain at every corner with the routes. @@ROUTES@@
+     - The chain at every corner with the routes. Every row above at every corner with the routes in place (check); ``make routes``, see H3.
    * - G3
      - IREF's range was never simulated, and the tails did not follow IREF in ratio.
      - blocks p_out and vce_peak_lowz
      - Corners carry iref (90 uA at ss, 110 uA at ff); the bias is a ratio mirror with a
        replica tail cell, and the doubler's average current is 80 x IREF.
      - Every row at the corners with their iref. ``signoff/bias.toml`` row ``tail_ratio``
-       (at most 3 % from 90 to 110 uA): @@RATIO@@
+       (at most 3 % from 90 to 110 uA): 0.40 to 0.79 % over the four corners at thermal steady state (extracted).
    * - G4
      - The model bench read its I2 and V_out from the chain it is compared with.
      - fakes model_agreement
@@ -176,9 +176,9 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
    * - G5
      - The TRIM and EN pins drew 13 and 36 uA from their drivers.
      - costs margin
-     - An always-on pull-down of at least 0.8 Mohm on each pin ahead of a minimum-size input
-       stage.
-     - ``off`` rows ``en_pin`` and ``trim_pin`` (at most 2 uA, every state): @@PINS@@
+     - An always-on pull-down of at least 0.79 Mohm on each pin ahead of a small input stage.
+     - ``off`` rows ``en_pin`` and ``trim_pin`` (at most 2 uA, every state): EN at most 1.80 uA
+       and TRIM at most 1.87 uA, at ff_cold (check).
    * - H1
      - A replica alone leaves the doubler tripling the drive's spread: 13.5 to 15 dB against a
        window of about 8 dB.
@@ -186,21 +186,27 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
      - The doubler's average current is held, by its tail cells rather than a loop; the
        sensitivity budget is in ``doc/design_notes.md`` (Output sensitivity).
      - ``dbl_hold`` (``signoff/dbl.toml``): 2.35 to 2.67 dB of output for 0.25 to 0.40 V of
-       drive, about 0.6 dB per dB. The chain: @@SPREAD@@
+       drive, about 0.6 dB per dB. The chain: p_out from -0.78 dBm at ss_hot (90 uA) to +5.32 dBm at ff_cold (110 uA), where the
+       low-impedance peak VCE is 2.625 V (check); at tt +1.95 and +4.05 dBm at 90 and 110 uA.
    * - H2
      - A servo on the doubler's average current winds vdbl up while the doubler is undriven.
      - blocks t_on, 3 mA a cell
      - No loop: the tail cells hold the current from the enable edge, and vdbl only sets
        headroom, so there is nothing to wind up or clamp.
      - The chain's cold start prints vdbl's overshoot and the peak current a cell from time
-       zero, row ``dbl_cell_start`` (at most 3 mA): @@START@@
+       zero, row ``dbl_cell_start`` (at most 3 mA): vdbl starts 480 to 561 mV over its settled value while the current stays
+       held; the peak a cell is 1.64 to 2.39 mA at tt and the slow corners and 3.04 mA at ff_cold,
+       where the oscillator starts on code 0 before the trim gates are up (open, in
+       ``signoff/pending``).
    * - H3
      - Route lines on the base coils pull code 0 under 58 GHz at ss_hot unless the tank is
        re-centred.
      - blocks f_out
      - Base coils of 122 pH with 23.5 and 11 um of route, 139 pH at each port.
      - ``make routes``: the chain at ss_hot and ff_cold on codes 0 and 3 with every route 0.7
-       and 1.3 times as long. @@H3@@
+       and 1.3 times as long. Code 0 at ss_hot gives 61.64 GHz at 0.7 and 59.26 GHz at 1.3 times the routes,
+       and the picked codes stay in band at -2.90 to +5.11 dBm (the target's commands, bias block
+       as schematic; ``doc/design_notes.md``, Chain).
    * - H4
      - 2 uA at 1.32 V needs at least 660 kohm; a switched pull-down leaves a released pin
        floating.
@@ -209,7 +215,9 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
        minimum-size input stages.
      - ``off`` states "release" (EN high, then released) and "trim_release" (both TRIM pins
        released with EN high), rows ``off_current_release`` and ``trim_release_low``:
-       @@RELEASE@@ Row ``t_on``.
+       VCC 6.38 to 7.11 uA after EN is released; both TRIM pins open with EN high put the
+       trim gates at 0 V. A released TRIM pin decays through its pull-down and the input's 120 fF
+       in about 0.1 us, so 17 ns after its release it still reads 1.04 to 1.28 V (check). Row ``t_on``.
    * - H5
      - The cascade model repeats errors already measured.
      - puts model_agreement at risk
@@ -265,10 +273,10 @@ own current, and its highest VCE while it conducts. The rule allows 0.3.
      - under 0.001
    * - Doubler (bp, bn)
      - 143 ohm
-     - @@DBLVCE@@ at the collector peak, when the cell is off
+     - 2.29 V at the collector peak, when the cell is off
      - 143 x 0.04 S x 0.018 = 0.10 (average current's slope against bias, at the average VCE
        of 2.3 V)
    * - Line driver (no)
      - 1 kohm, Q_off to vtail while disabled
-     - @@Q6VCE@@ with EN low, about 1.0 V enabled
+     - 2.63 V with EN low, about 1.0 V enabled
      - 1 kohm x 0.5 mS x 0.019 = 0.01 (13 nA of collector current while disabled)

@@ -968,7 +968,7 @@ def captured(function, *args):
 
 
 def write_png(path, shape):
-    width = 2400
+    width = 1200
     height = int(width * shape.height() / shape.width()) + 40
     view = pya.LayoutView()
     view.load_layout(GDS)

@@ -16,16 +16,19 @@ cold start and thermally preset steady run (scratch folders, the drawn blocks of
 
 | Cause | Earlier design (runs) | Held design (by hand) | Held design (runs) |
 |---|---|---|---|
-| IREF | -7.15 dB for -10 %, +4.21 dB for +10 % at tt, about 0.57 dB per % | drive +-0.8 dB, held doubler current +-0.8 dB: about 0.11 dB per % | see below |
-| cells' temperature | +0.91 dB from the cold start's end at 8 ns to the steady run at tt, while the cells warmed 3.0 K on average: about 0.30 dB per K | tails held by their replica, doubler current held: under 0.02 dB per K | see below |
-| drive on the doubler | about 3 dB per dB (class B near its knee) | about 0.25 dB per dB with the average current held | see below |
-| spread over the corners | -4.9 to +4.4 dBm at 100 uA (9.3 dB); -14.4 dBm at ss_cold with 90 uA, +8.6 dBm at ff_cold with 110 uA | about 4 dB with IREF at its ends | see below |
+| IREF | -7.15 dB for -10 %, +4.21 dB for +10 % at tt, about 0.57 dB per % | drive +-0.8 dB, held doubler current +-0.8 dB: about 0.11 dB per % | -1.13 dB for -10 %, +0.97 dB for +10 % at tt (+1.95 and +4.05 dBm against +3.08): about 0.10 dB per % |
+| cells' temperature | +0.91 dB from the cold start's end at 8 ns to the steady run at tt, while the cells warmed 3.0 K on average: about 0.30 dB per K | tails held by their replica, doubler current held: under 0.02 dB per K | -0.006 dB per K of the doubler cells (doubler block, schematic, scratch); the cold start's end at 8 ns stays 0.21 to 0.32 dB under the steady run over the corners (drift) |
+| drive on the doubler | about 3 dB per dB (class B near its knee) | about 0.25 dB per dB with the average current held | 0.57 to 0.65 dB per dB from 0.25 to 0.40 V (dbl_hold, extracted) |
+| spread over the corners | -4.9 to +4.4 dBm at 100 uA (9.3 dB); -14.4 dBm at ss_cold with 90 uA, +8.6 dBm at ff_cold with 110 uA | about 4 dB with IREF at its ends | -0.78 dBm (ss_hot, 90 uA) to +5.32 dBm (ff_cold, 110 uA): 6.1 dB, inside the window |
 
 A replica alone holds the tails but leaves the doubler tripling the drive's 2 to 3 dB of
 process spread and the +-0.8 dB of IREF, and a limiting amplifier alone still follows its own
 tail current: either leaves about 14 dB on paper. With the doubler's average current held as a
 ratio of IREF, its 2f current moves with that current (+-0.8 dB over IREF) and only a quarter as
-much as the drive, and the budget closes inside the window.
+much as the drive, and the budget closes inside the window. The held design's runs are the
+chain bench on the drawn blocks (`make check` of 2026-12-21, and `signoff sim
+signoff/autodbl.toml chain --corner tt --at iref=90e-6,110e-6` for IREF) unless the row names
+another bench.
 
 ## Bias
 
@@ -41,7 +44,7 @@ moves the replica with them and the loop takes it out. R_A and R_B sit on a swit
 current flows from VCC into the line. vbb and vamp are diodes under VCC with sinks on vtail,
 and vcas is VCC through 35 ohm.
 
-Figures from `signoff run signoff/bias.toml -j 4` (SIGNOFF PASS, 2026-12-21) on the extracted
+Figures from `signoff run signoff/bias.toml -j 6` (SIGNOFF PASS, 2026-12-21) on the extracted
 block, loaded by the 64 tail cells of the line and the cells on vbb, vamp and vcas
 (`benches/bias_line_load.spice`). Each operating point includes the cells' self-heating, so the
 ratio is read at thermal steady state, with the replica as warm as the tails.
@@ -53,8 +56,8 @@ ratio is read at thermal steady state, with the replica as warm as the tails.
 | loop phase margin (deg) | 56.9 | 60.1 | 60.3 | 55.3 |
 | peak VCE, bases not held low (V) | 1.45 | 1.55 | 1.34 | 1.50 |
 | peak VCE, bases held low (V) | 2.50 | 2.37 | 2.37 | 2.62 |
-| peak sg13_lv voltage, VLOGIC 0 to 1.32 V (V) | 1.311 | 1.311 | 1.311 | 1.310 |
-| EN current at 1.32 V (uA) | 1.57 | 1.44 | 1.41 | 1.75 |
+| peak sg13_lv voltage, VLOGIC 0 to 1.32 V (V) | 1.314 | 1.314 | 1.315 | 1.314 |
+| EN current at 1.32 V (uA) | 1.57 | 1.44 | 1.42 | 1.76 |
 
 The layout (`layout/bias.py`, 225.7 x 138.6 um) puts the resistor field with the capacitors
 over it on the left and the device rows on the right. Each pin drops straight to its net's own
