@@ -47,6 +47,8 @@ HOLD_FROM = 5e-9
 # from the operating point's own thermal state, which holds every cell's DC
 # dissipation: its rows read output power and spurs with margins of dB.
 STEADY_STOP = 6e-9
+# a sample's rows read only output power and spurs, over its last 2 ns
+SAMPLE_STOP = 4e-9
 STEADY_RUNS = 2
 STEADY_SETTLE_DB = 0.05
 # 4 K: a first run that left up to 3.3 K on a bias sink moved p_out 0.03 to 0.05 dB in a
@@ -315,11 +317,11 @@ def window_levels(time, rfout, vosc, stop, periods):
     return spectrum.spectrum(time, rfout, vosc, stop, periods=periods)
 
 
-def steady_runs(folder, includes, code, npn, mos, f_osc, preset, count):
+def steady_runs(folder, includes, code, npn, mos, f_osc, preset, count, stop=STEADY_STOP):
     """At most count steady runs from the preset (None: the operating point's own thermal state)."""
     residuals = []
     for run in range(1, count + 1):
-        output = chain_run(folder, includes, f"steady{run}", code, npn, mos, STEADY_STOP,
+        output = chain_run(folder, includes, f"steady{run}", code, npn, mos, stop,
                            "ven en_src 0 {vlogic}\n" + KICK, preset)
         values = devices.read_thermal(output)
         targets = devices.thermal_targets(values, WINDOW, THERMAL_TAU)
@@ -328,8 +330,8 @@ def steady_runs(folder, includes, code, npn, mos, f_osc, preset, count):
         residuals.append(residual)
         time, (rfout, vosc) = spectrum.read_waveform(folder / f"steady{run}.txt", ["v(rfout)", "vosc"])
         periods = int(WINDOW * f_osc)
-        moved = abs(window_levels(time, rfout, vosc, STEADY_STOP, periods)["p_out_dbm"]
-                    - window_levels(time, rfout, vosc, STEADY_STOP - WINDOW, periods)["p_out_dbm"])
+        moved = abs(window_levels(time, rfout, vosc, stop, periods)["p_out_dbm"]
+                    - window_levels(time, rfout, vosc, stop - WINDOW, periods)["p_out_dbm"])
         if moved <= STEADY_SETTLE_DB and residual <= PRESET_TOLERANCE:
             break
         preset = targets
@@ -355,6 +357,7 @@ def main():
     npn, mos = listing(folder, transient, chain_circuit)
     f_osc = frequencies[code] / 2 * 1e9
 
+    stop = SAMPLE_STOP if sample else STEADY_STOP
     if sample:
         cold_output, preset = None, None
     else:
@@ -367,7 +370,7 @@ def main():
         cold_output = chain_run(folder, transient, "cold", code, npn, mos, COLD_STOP, enable)
         preset = devices.thermal_targets(devices.read_thermal(cold_output), WINDOW, THERMAL_TAU)
     steady_output, run, residuals, residual_device, preset = steady_runs(
-        folder, transient, code, npn, mos, f_osc, preset, 1 if sample else STEADY_RUNS)
+        folder, transient, code, npn, mos, f_osc, preset, 1 if sample else STEADY_RUNS, stop)
 
     names = ["v(rfout)", "vosc", "v(en)", "vcm", "pdc", "vdrive", "vampin", "vcol", "ivcc", "ivlogic", "icell",
              f"v({VDBL})"]
@@ -376,12 +379,12 @@ def main():
     rfout, vosc, _, vcm, pdc, vdrive, vampin, vcol, ivcc, ivlogic, _, vdbl = records[:len(names)]
 
     # steady figures over the last WINDOW of the steady run
-    last = window_levels(time, rfout, vosc, STEADY_STOP, int(WINDOW * f_osc))
+    last = window_levels(time, rfout, vosc, stop, int(WINDOW * f_osc))
     f_osc = last["f_osc_hz"]
     periods = int(WINDOW * f_osc)
-    start = STEADY_STOP - periods / f_osc
-    earlier = window_levels(time, rfout, vosc, STEADY_STOP - WINDOW, periods)
-    p_dc, i_vcc, i_vlogic = (float(spectrum.uniform(time, record, start, STEADY_STOP, 0.05e-12)[1].mean())
+    start = stop - periods / f_osc
+    earlier = window_levels(time, rfout, vosc, stop - WINDOW, periods)
+    p_dc, i_vcc, i_vlogic = (float(spectrum.uniform(time, record, start, stop, 0.05e-12)[1].mean())
                              for record in (pdc, ivcc, ivlogic))
     settle_db = abs(last["p_out_dbm"] - earlier["p_out_dbm"])
     final = abs(spectrum.harmonic(time, rfout, 2 * f_osc, start, 2 * periods))
@@ -389,7 +392,7 @@ def main():
     cm2f = abs(spectrum.harmonic(time, vcm, 2 * f_osc, start, 2 * periods))
     swings = {name: abs(spectrum.harmonic(time, record, f_osc, start, periods))
               for name, record in (("osc_col_v", vcol), ("amp_in_v", vampin), ("drive_v", vdrive))}
-    vdbl_steady = float(spectrum.uniform(time, vdbl, start, STEADY_STOP, 0.05e-12)[1].mean())
+    vdbl_steady = float(spectrum.uniform(time, vdbl, start, stop, 0.05e-12)[1].mean())
     p_out_watts = 1e-3 * 10 ** (last["p_out_dbm"] / 10)
 
     for trim, value in sorted(frequencies.items()):

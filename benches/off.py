@@ -15,10 +15,11 @@ from measure import devices, spectrum  # noqa: E402
 # current that dies away as 1/t, since a diode charges them: 3 to 5 uA over the
 # static current at 40 ns, 0.3 to 0.7 uA at 190 ns (ff_cold, ss_hot). The disabled
 # current is read at 180-200 ns. The step limit only matters once the IP is off:
-# while it oscillates, the error control takes steps near 1 ps.
-STEP = 50e-12
+# while it oscillates, the error control takes steps near 1 ps, so 0.25 ns is enough.
+STEP = 250e-12
 STOP = 200e-9
-EDGE = 3e-9
+# the kick at 0.1 ns has the chain oscillating by 1 ns
+EDGE = 1.5e-9
 AVERAGE_FROM = 180e-9
 # A released TRIM pin decays through its 0.81 Mohm and the input's 120 fF, about
 # 0.1 us, longer than a run of the oscillating chain can last: the release run

@@ -84,7 +84,12 @@ A figure in bold misses its limit and stands in `signoff/pending`. The datasheet
 
 In the 8 fixed-seed mismatch samples at tt the output power is +2.46 to +3.43 dBm (row p_out_mismatch,
 at least -4.5 dBm), the worst 30 GHz spur -42.4 dBc and the worst 90 GHz spur -45.8 dBc.
-@@FAULTS@@ Each block's own configuration passed DRC, LVS and its rows at tt, ss_cold, ss_hot
+Neither planted circuit fault is caught on this design, and both stand in `signoff/pending`:
+`tests/faults/feed_coil_decimal.patch` (the feed coil at 3.1 pH in place of 31 pH) leaves the
+model's output at ss_hot at -5.23 dBm, over the row's -6 dBm, and
+`tests/faults/dbl_tail_width.patch` (the doubler's tail resistors at half their value) stays
+under row dbl_peak_cell's 3 mA. LVS caught the planted layout fault of the buffer
+(`tests/faults/buf_layout.patch`). Each block's own configuration passed DRC, LVS and its rows at tt, ss_cold, ss_hot
 and ff_cold (SIGNOFF PASS for bias, osc, buf, amp and dbl).
 
 Open, in `signoff/pending` with what was tried: the peak current of a doubler cell in the cold
@@ -144,7 +149,7 @@ short benches at tt, ss_cold, ss_hot and ff_cold on its extracted netlist.
 
 | Block | Design | Current at tt | Area |
 |---|---|---|---|
-| bias | ratio mirror: IREF into R_A, a replica tail cell into R_B, an error pair driving the tail line vtail through a follower, so every tail cell carries 5 x IREF; the sense rail is switched by EN. vbb and vamp one VBE under VCC, vcas at VCC, and ven, VLOGIC switched by EN, for the trim logic | @@BIASI@@ | 31275 um^2 |
+| bias | ratio mirror: IREF into R_A, a replica tail cell into R_B, an error pair driving the tail line vtail through a follower, so every tail cell carries 5 x IREF; the sense rail is switched by EN. vbb and vamp one VBE under VCC, vcas at VCC, and ven, VLOGIC switched by EN, for the trim logic | 4.5 mA | 31275 um^2 |
 | osc | differential Colpitts, 2 x 6 cells, each on two tail cells; 96 fF base-emitter and 0.51 pF emitter capacitors; 122 pH base coils (Q 15) to vbb, 139 pH at the ports with their routes; 2-bit trim of cap_cmim pairs across the bases, switched by mirrored sg13_lv halves | 12 mA | 17644 um^2 |
 | buf | emitter followers, 8 cells a side on 16 tail cells, 0.6 pF coupling into the amplifier | 8 mA | 5857 um^2 |
 | amp | cascode, 12 CE cells a side on 24 tail cells, 6 CB cells a side on vcas, 24 pH load coils (47 pH at the ports with their routes), and a common-mode trap of 2 x 0.38 pF and 0.9 ohm whose 14 um route to VSS is its inductance | 12 mA | 9380 um^2 |
@@ -178,24 +183,27 @@ at 10 MHz offset is -100.4 dBc/Hz at the 60 GHz output, 85 C and a noise factor 
 
 ## Benches and CPU time
 
-CPU time of each bench at one corner: user time of `signoff sim signoff/autodbl.toml BENCH
---corner C --samples 0` on this revision, one thread a run, three or four runs at a time:
+CPU time of each bench at one corner, from the start and end times of its folder in `make
+check` (eight benches at a time on 8 cores, one thread an ngspice run):
 
 | Bench | What it runs | CPU time |
 |---|---|---|
-| chain | trim search (four 1.2 ns front-end runs, 1.6 min), then the 20 ns chain run (4.5 min) on the extracted blocks | 6.4 min at tt |
-| off | the chain disabled three ways: EN falling at 3 ns (to 200 ns), VLOGIC at 0 V, EN floating | 2.2 min at ss_hot, 2.7 min at ff_cold |
-| op | IREF headroom at 90 and 110 uA, enabled and disabled, and the operating point | 0.6 min at tt |
-| model | trim search (four 1.2 ns front-end runs), four 1.5 ns runs of the whole chain with its bases driven, AC and .noise runs of the tank and the chain, then a 5 ns free-running run of the whole chain | 4.8 min at ss_hot to 6.7 min at ff_cold (wall time, four runs at a time) |
-| dbl_drive, ref_pm, amp_sp, dbl_bias | doubler drive sweep, line driver step, amplifier S-parameters, doubler quiescent shift | under 1 min each (wall time of their folders in the sign-off run) |
+| chain | trim search (four 1.2 ns front-end runs), the 8 ns cold start from EN low, one 6 ns steady run from the thermal preset (a second only if a cell is over 4 K from its target or the output still moves 0.05 dB) | 10 to 12 minutes |
+| chain, mismatch sample | trim search and one steady run from the operating point's own thermal state | 7 minutes with a 6 ns steady run; the steady run of a sample is now 4 ns |
+| off | the chain disabled four ways to 200 ns, EN held high with both TRIM pins released (20 ns) and with both open | 8 to 9 minutes, before its step limit went from 50 ps to 0.25 ns and its edges from 3 to 1.5 ns |
+| model | trim search, four 1.5 ns runs of the driven chain, AC and .noise runs, a 5 ns free-running chain | about 12 minutes at ss_hot, run beside the make check |
+| op, ref_pm, amp_sp, dbl_drive, dbl_bias | operating point and IREF headroom, line driver, amplifier S-parameters, doubler sweep and quiescent shift | under 2 minutes each |
 
-A whole `signoff run` of every configuration (the chain at four corners and in eight mismatch
-samples, every other bench at four corners, the planted faults' reruns, and the five blocks'
-DRC, LVS, extraction and benches) took 24.0 minutes on 8 cores and 137.5 CPU-minutes in that
-`make check`, unit tests included; four chain runs of `make codes` shared the machine for its
-first ten minutes. The chain bench is over the 6 CPU-minutes aimed at by about
-0.4 minutes. The transient decks use ngspice's KLU solver, which halves a chain
-run against the default solver with the same time points; `.noise` keeps the default solver.
+That `make check` took 41 minutes and 191 CPU-minutes (user time) on 8 cores, with up to six
+other runs on the machine, and it is not yet a whole run: it stopped at the first failing
+configuration, after `amp` and `autodbl`, and its model bench failed at its first deck. With
+the model bench at four corners, its planted fault's rerun and the four other blocks'
+configurations, a whole run is estimated at 250 to 270 CPU-minutes before the last cuts
+(shorter steady runs for the mismatch samples, a coarser step and earlier edges in the off
+bench, about 30 CPU-minutes together), so it is over the 200 CPU-minutes and 30 minutes
+budgeted for CI. The mismatch samples (eight chain runs), the model at four corners and the
+off bench are the largest items. The transient decks use ngspice's KLU solver, which halves a chain run against the
+default solver with the same time points; `.noise` keeps the default solver.
 
 ## Documents
 

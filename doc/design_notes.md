@@ -611,7 +611,12 @@ dissipation over the cold start's last 2 ns (mean rise plus the rest of a 4.87 n
 and runs up to two 6 ns steady runs from the preset, the second only if the first moved the
 output over 0.05 dB or left a cell over 2 K from its target. Every steady figure comes from the
 last steady run and t_on from the cold start against it. `make thermal` runs the cold start
-to 50 ns beside the preset: @@THERMALNOTE@@
+to 50 ns beside the preset, at tt and ff_cold, on a configuration of its own
+(`corners/thermal.toml`), since a run that long needs more than the sign-off's 20 minutes a
+bench. Its runs on this design had not finished when these notes were written, so the
+agreement of the two readings is not recorded here yet. What the sign-off run shows is the
+cold start's end at 8 ns 0.21 to 0.32 dB under the steady run (drift), and the steady run
+moving 0.001 to 0.002 dB over its last 4 ns (settle).
 
 **An operating point failed on a small change of the circuit.** At tt the cold start's
 operating point (EN low) failed with "timestep too small" on a bias npn, once with the tank
