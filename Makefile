@@ -71,7 +71,7 @@ phase_noise: layout
 	signoff sim signoff/autodbl.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/pn -j $(JOBS)
 	$(PYTHON) model/phase_noise.py $(CORNERS:%=build/pn/spec/model/%)
 
-# the datasheet's plots, from the outputs of make check, make codes, make phase_noise and make layout
+# the datasheet's plots, from the outputs of make check and make layout
 plots:
 	$(PYTHON) doc/plots.py
 

@@ -31,7 +31,8 @@ Every figure says where it comes from:
 | model | the power and noise model in `model/chain_model.py`, its parameters from block runs on the extracted netlists at the same corner (`model` bench) |
 
 Runs, all of 2026-12-21 on this design: **check** is `make check` (`signoff run
-signoff/autodbl.toml`, build/signoff/autodbl), **thermal** is `make thermal` (build/thermal) and
+signoff/autodbl.toml`, build/signoff/autodbl), **thermal** is `make thermal` (build/thermal: the 50 ns cold start and the preset steady run
+agree to 0.001 dB at tt and ff_cold) and
 **routes** is the route tolerance of `doc/design_notes.md` (Chain). The trim table's output
 power at every code, the phase noise sweep and the crossed corners were not rerun on this
 revision. The corners are those of the specification, each with its IREF:

@@ -613,10 +613,12 @@ output over 0.05 dB or left a cell over 2 K from its target. Every steady figure
 last steady run and t_on from the cold start against it. `make thermal` runs the cold start
 to 50 ns beside the preset, at tt and ff_cold, on a configuration of its own
 (`corners/thermal.toml`), since a run that long needs more than the sign-off's 20 minutes a
-bench. Its runs on this design had not finished when these notes were written, so the
-agreement of the two readings is not recorded here yet. What the sign-off run shows is the
-cold start's end at 8 ns 0.21 to 0.32 dB under the steady run (drift), and the steady run
-moving 0.001 to 0.002 dB over its last 4 ns (settle).
+bench. On this design (2026-12-21, extracted) the cold start's 48-50 ns output and the
+preset steady run agree to 0.000 dB at tt (+3.065 dBm both) and 0.001 dB at ff_cold
+(+5.310 dBm both), well inside the 0.05 dB asked of them, and the preset from the 8 ns cold
+start of the sign-off run gave +3.076 and +5.316 dBm. At 8 ns the cold start is still 0.21 to
+0.32 dB under its steady value (drift), and the steady run moves 0.001 to 0.002 dB over its
+last 4 ns (settle).
 
 **An operating point failed on a small change of the circuit.** At tt the cold start's
 operating point (EN low) failed with "timestep too small" on a bias npn, once with the tank
