@@ -195,15 +195,12 @@ check` (eight benches at a time on 8 cores, one thread an ngspice run):
 | model | trim search, four 1.5 ns runs of the driven chain, AC and .noise runs, a 5 ns free-running chain | about 12 minutes at ss_hot, run beside the make check |
 | op, ref_pm, amp_sp, dbl_drive, dbl_bias | operating point and IREF headroom, line driver, amplifier S-parameters, doubler sweep and quiescent shift | under 2 minutes each |
 
-That `make check` took 41 minutes and 191 CPU-minutes (user time) on 8 cores, with up to six
-other runs on the machine, and it is not yet a whole run: it stopped at the first failing
-configuration, after `amp` and `autodbl`, and its model bench failed at its first deck. With
-the model bench at four corners, its planted fault's rerun and the four other blocks'
-configurations, a whole run is estimated at 250 to 270 CPU-minutes before the last cuts
-(shorter steady runs for the mismatch samples, a coarser step and earlier edges in the off
-bench, about 30 CPU-minutes together), so it is over the 200 CPU-minutes and 30 minutes
-budgeted for CI. The mismatch samples (eight chain runs), the model at four corners and the
-off bench are the largest items. The transient decks use ngspice's KLU solver, which halves a chain run against the
+A whole `.ci/run` on a clean clone of this design (`make check`, every configuration, 8 cores,
+nothing else on the machine for most of it) took 49.5 minutes and 242 CPU-minutes (user time),
+over the 30 minutes and 200 CPU-minutes budgeted for CI: the autodbl configuration's benches
+took 34 minutes, its two planted faults' reruns 11 minutes, and the five blocks' own
+configurations the rest. The mismatch samples (eight chain runs), the model at four corners with
+its fault's rerun, and the off bench are the largest items. The transient decks use ngspice's KLU solver, which halves a chain run against the
 default solver with the same time points; `.noise` keeps the default solver.
 
 ## Documents
