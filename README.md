@@ -195,8 +195,8 @@ check` (eight benches at a time on 8 cores, one thread an ngspice run):
 | model | trim search, four 1.5 ns runs of the driven chain, AC and .noise runs, a 5 ns free-running chain | about 12 minutes at ss_hot, run beside the make check |
 | op, ref_pm, amp_sp, dbl_drive, dbl_bias | operating point and IREF headroom, line driver, amplifier S-parameters, doubler sweep and quiescent shift | under 2 minutes each |
 
-A whole `.ci/run` on a clean clone of this design (`make check`, every configuration, 8 cores,
-nothing else on the machine for most of it) took 49.5 minutes and 242 CPU-minutes (user time),
+A whole `.ci/run` on a clean clone of this design (`make check`, every configuration, 8 cores, with two to five
+other runs on the machine for its first half) took 49.5 minutes and 242 CPU-minutes (user time),
 over the 30 minutes and 200 CPU-minutes budgeted for CI: the autodbl configuration's benches
 took 34 minutes, its two planted faults' reruns 11 minutes, and the five blocks' own
 configurations the rest. The mismatch samples (eight chain runs), the model at four corners with
