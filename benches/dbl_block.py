@@ -7,7 +7,6 @@ such as xdbl.xqp1.t for the extracted netlist, where the node keeps that name.
 """
 
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +17,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import spectrum  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from spice import BenchError, environment  # noqa: E402
 
 FREQUENCY = 30.5e9
 PERIOD = 1 / FREQUENCY
@@ -33,16 +36,6 @@ GROUPS = {
 GUESS = {"cell": 9.0, "tail": 3.0, "diode": 4.0, "sink": 4.0}
 STEP_SIZE = 0.05            # of the reference, for the step bench
 
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    try:
-        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("header", "netlist", "dir")}
-    except KeyError as error:
-        raise BenchError(f"{error} is not set: run this bench through signoff") from error
 
 
 def circuit(drive, extra=""):
