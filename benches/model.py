@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Model bench: the chain's power and noise model from block runs, against the free-running chain."""
+"""Model bench: the chain's power and noise model from the driven chain and the front end's AC and
+.noise runs, against the same chain free-running."""
 
 import json
 import re

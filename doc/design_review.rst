@@ -47,8 +47,9 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
      - blocks pn_10m
      - Tank near 35 ohm a side, 2 x 6 core at 12 mA, budget from swing, reactance and Q.
      - ``model/budget.py`` gives -100.4 dBc/Hz. The ``model`` bench prints the tank's loaded Q,
-       power and swing at every corner and judges row ``pn_10m`` at ss_hot: -112.8 dBc/Hz,
-       Q_L 13.4, tank -5.3 dBm at 0.62 V (Leeson-type estimate on .noise).
+       power and swing at every corner and judges row ``pn_10m`` at ss_hot: -113.4 dBc/Hz,
+       Q_L 12.4, tank -4.06 dBm at 0.69 V (Leeson-type estimate on .noise; model bench at
+       ss_hot, ``build/model_runs``).
    * - R5
      - A cell's 4.9 ns thermal time constant makes short windows read low.
      - costs margin, CI time
@@ -173,8 +174,9 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
    * - G4
      - The model bench read its I2 and V_out from the chain it is compared with.
      - fakes model_agreement
-     - A cascade of block models; the next revision builds it.
-     - Open, in the next revision's drawn core and model.
+     - A cascade of block models, each stage from its own block run; not built.
+     - Open (``signoff/pending``, G4): row ``model_agreement`` compares the model with the same
+       chain free-running.
    * - G5
      - The TRIM and EN pins drew 13 and 36 uA from their drivers.
      - costs margin
@@ -223,8 +225,13 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
    * - H5
      - The cascade model repeats errors already measured.
      - puts model_agreement at risk
-     - Block runs driven by the upstream block's recorded waveforms; the next revision.
-     - Open, with G4.
+     - Block runs driven by the upstream block's recorded waveforms; not built.
+     - Open, with G4 (``signoff/pending``, H5).
+   * - I1
+     - The tables' model rows read n/a, t_on had no enable condition, and the model claimed block runs.
+     - hides pn_10m
+     - Rows filled; condition and sources stated.
+     - Model bench, four corners: pn_10m -113.4 dBc/Hz at ss_hot.
 
 Smaller items of the same review: the R10 and S1 rows above carried wrong text (R1's figures
 and 5 kohm), now rewritten for the current design. The trim switches are two mirrored halves

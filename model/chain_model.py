@@ -1,4 +1,5 @@
-"""Power and noise model of the autodbl chain, from block runs at one corner and trim code."""
+"""Power and noise model of the autodbl chain at one corner and trim code, from the driven chain's
+stages and the front end's AC and .noise runs (benches/model.py)."""
 
 import math
 

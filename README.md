@@ -25,8 +25,9 @@ The figures below are extracted: every bench ran on the netlists extracted from 
 blocks, with coils and lines as lumped models and the corners' IREF. They come from one `make
 check` of this design on 2026-12-21 (build/signoff/autodbl), except that the oscillator's
 hold is read from that run's cold-start waveforms with the reading the chain bench now makes
-(5 to 8 ns), and the model rows come from model bench runs made after its decks gained their
-thermal start (`signoff sim signoff/autodbl.toml model`, same day, same blocks). The chain
+(5 to 8 ns), and the model rows come from the model bench of 2026-12-21 on the same circuits
+and drawn blocks, run at each corner (`signoff sim signoff/autodbl.toml model --corner C
+--samples 0`, build/model_runs), since check's model rows are not kept. The chain
 bench searches the trim code on the front end (four 1.2 ns runs), starts the whole chain from
 EN low for 8 ns (t_on, start-up, stress at the edge), presets every cell's thermal node from
 its own dissipation, and reads every steady figure from a 6 ns run at that thermal state.
@@ -42,16 +43,16 @@ A figure in bold misses its limit and stands in `signoff/pending`. The datasheet
 | output power (dBm) | >= -6 (>= -3 budget) | +3.08 | +1.14 | -0.78 | +5.32 |
 | 30 GHz spur (dBc) | <= -20 | -54.3 | -55.8 | -59.0 | -52.8 |
 | 90 GHz spur (dBc) | <= -20 | -55.6 | -60.6 | -62.7 | -50.9 |
-| enable to 90 % output (ns), t_on | <= 5 (3 aimed at) | 1.67 | 2.84 | 2.60 | 1.61 |
+| enable to 90 % output (ns), t_on, from the EN edge with VCC and VLOGIC settled | <= 5 (3 aimed at) | 1.67 | 2.84 | 2.60 | 1.61 |
 | DC power (mW) | <= 180 at tt | 113.3 | 95.8 | 96.0 | 131.8 |
 | DC-to-RF efficiency (%) | >= 1 at tt (stretch) | 1.79 | 1.36 | 0.87 | 2.58 |
 | doubler drive, peak a side (V) |  | 0.283 | 0.249 | 0.227 | 0.296 |
 | output change over the steady run (dB), settle | <= 0.1 | 0.002 | 0.002 | 0.002 | 0.001 |
 | cold start end against the steady run (dB), drift | <= 0.5 | 0.249 | 0.315 | 0.300 | 0.214 |
 | oscillator amplitude from 5 ns to 8 ns against settled (dB), osc_hold | <= 1 | 0.19 | 0.34 | 0.27 | 0.15 |
-| 2f common mode on the doubler bases (mV), cm2f | <= 20 | 39.1 | 38.0 | 32.9 | 31.2 |
-| bias lines within 2 % after EN (ns), bias_settle | <= 1 | 1.72 | 2.54 | 2.07 | 1.31 |
-| peak current a doubler cell, cold start (mA), dbl_cell_start | <= 3 | 2.39 | 1.96 | 1.64 | 3.04 |
+| 2f common mode on the doubler bases (mV), cm2f | <= 20 | **39.1** | **38.0** | **32.9** | **31.2** |
+| bias lines within 2 % after EN (ns), bias_settle | <= 1 | **1.72** | **2.54** | **2.07** | **1.31** |
+| peak current a doubler cell, cold start (mA), dbl_cell_start | <= 3 | 2.39 | 1.96 | 1.64 | **3.04** |
 | vdbl over its settled value in the cold start (mV) |  | 523 | 480 | 561 | 487 |
 | peak VCE, bases not held low (V) | <= 1.6 | 1.449 | 1.495 | 1.331 | 1.496 |
 | peak VCE, low-impedance bases (V) | <= 3.0 | 2.500 | 2.375 | 2.374 | 2.625 |
@@ -64,7 +65,7 @@ A figure in bold misses its limit and stands in `signoff/pending`. The datasheet
 | line driver phase margin (deg), ref_pm | >= 45 | 65.5 | 65.5 | 65.5 | 65.5 |
 | amplifier K, least, 1 to 100 GHz (amp_sp) | >= 1 | 104.3 | 97.7 | 130.3 | 85.0 |
 | amplifier \|delta\|, greatest (amp_sp) | <= 1 | 0.863 | 0.868 | 0.853 | 0.864 |
-| amplifier common-mode K, least (amp_sp) | >= 1 | 8.4 | 6.5 | 14.3 | -2.2 |
+| amplifier common-mode K, least (amp_sp) | >= 1 | 8.4 | 6.5 | 14.3 | **-2.2** |
 | doubler peak current a cell at 0.35 V drive (mA), dbl_drive | <= 3 | 1.69 | 1.52 | 1.41 | 2.00 |
 | doubler 30 GHz spur at 0.35 V drive (dBc), dbl_drive | <= -20 | -53.9 | -51.5 | -50.6 | -54.7 |
 | doubler bias shift at its driven peak (%), dbl_bias | <= 20 | 0.7 | 0.7 | 0.7 | 0.7 |
@@ -77,11 +78,11 @@ A figure in bold misses its limit and stands in `signoff/pending`. The datasheet
 | TRIM current from its driver, every state (uA), off | <= 2 | 1.52 | 1.26 | 1.24 | 1.87 |
 | trim gates with both TRIM pins open, EN high (V), off | <= 0.1 | 0.000 | 0.000 | 0.000 | 0.000 |
 | peak sg13_lv voltage while disabled (V), off | <= 1.32 | 1.206 | 1.246 | 1.196 | 1.320 |
-| phase noise at 10 MHz offset (dBc/Hz), model | <= -95 at ss_hot | n/a | n/a | n/a | n/a |
-| model against transistors, output power (dB), model | <= 1.5 | n/a | n/a | n/a | n/a |
-| output power from the model (dBm), model | >= -6 at ss_hot | n/a | n/a | n/a | n/a |
-| tank loaded Q, model |  | n/a | n/a | n/a | n/a |
-| tank power (dBm), model |  | n/a | n/a | n/a | n/a |
+| phase noise at 10 MHz offset (dBc/Hz), model | <= -95 at ss_hot | -115.7 | -115.5 | -113.4 | -117.8 |
+| model against the same chain free-running, output power (dB), model | <= 1.5 | 0.007 | 0.003 | 0.007 | 0.015 |
+| output power from the model (dBm), model | >= -6 at ss_hot | +3.02 | +1.09 | -0.83 | +5.24 |
+| tank loaded Q, model |  | 11.9 | 12.6 | 12.4 | 11.2 |
+| tank power (dBm), model |  | -2.24 | -3.42 | -4.06 | -0.84 |
 
 In the 8 fixed-seed mismatch samples at tt the output power is +2.46 to +3.43 dBm (row p_out_mismatch,
 at least -4.5 dBm), the worst 30 GHz spur -42.4 dBc and the worst 90 GHz spur -45.8 dBc.
@@ -97,8 +98,10 @@ Open, in `signoff/pending` with what was tried: the peak current of a doubler ce
 start at ff_cold (3.04 mA, where the oscillator starts on code 0 before its trim gates are up),
 the amplifier's common-mode stability factor at ff_cold near 56 GHz, the 2f common mode on the
 doubler bases (31 to 39 mV, about 0.6 dB of output) and the bias lines' settling (1.3 to
-2.5 ns against 1 ns), and one planted fault that its row no longer sees. Every row of the
-specification is met at every corner.
+2.5 ns against 1 ns), and the two planted faults that their rows no longer see. Not built yet, and
+listed there too: the blocks drawn as one core with a floorplan (design review G2), and a model
+built as a cascade of block runs (G4, H5). Every row of the specification is met at every
+corner.
 
 ## Set-up
 
@@ -134,7 +137,7 @@ matplotlib).
 | VLOGIC | supply | 1.2 V +-10 % | trim and enable levels; may be absent while VCC is up |
 | VSS | ground | 0 V | substrate and RF return |
 | IREF | input | 90 to 110 uA into the pin, at most 1 pF on it | reference current; the pin sits at least 0.4 V under VCC at every corner, enabled or not (row iref_headroom), so a PMOS mirror on VCC can feed it |
-| EN | input | VLOGIC CMOS | high: on. Low, floating, or VLOGIC absent: every tail off, VCC and VLOGIC each under 10 uA (IREF excluded). 5 kohm in series and 0.84 Mohm to VSS, always on: at most 2 uA from the driver |
+| EN | input | VLOGIC CMOS | high: on, t_on after the EN edge with VCC and VLOGIC settled; VLOGIC reaches the enable logic through a 54 ns filter (40 kohm, 1.35 pF), and start-up with EN already high when the supplies rise is not characterised (no figure). Low, floating, or VLOGIC absent: every tail off, VCC and VLOGIC each under 10 uA (IREF excluded). 5 kohm in series and 0.84 Mohm to VSS, always on: at most 2 uA from the driver |
 | TRIM1, TRIM0 | input | VLOGIC CMOS | tank trim code; code 0 (both low, or open) gives the highest frequency. 20 kohm in series and 0.79 Mohm to VSS: at most 2 uA from the driver |
 | RFOUT | output | 50 ohm | the carrier, AC-coupled inside the match |
 

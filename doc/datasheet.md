@@ -28,11 +28,12 @@ Every figure says where it comes from:
 |---|---|
 | extraction | transistor-level ngspice run on the netlists extracted from the five drawn blocks, coils and lines as lumped models |
 | schematic | the same benches on the hand-written schematics with estimated wire loads |
-| model | the power and noise model in `model/chain_model.py`, its parameters from block runs on the extracted netlists at the same corner (`model` bench) |
+| model | the power and noise model in `model/chain_model.py` (`model` bench, extracted netlists, same corner and code). The oscillator's swing, the doubler's drive and 2f current and the output come from the whole chain of the top level with a source across the oscillator's bases at four swings; only the tank's loss, its susceptance slope and the noise across the bases come from AC and .noise runs of the front end. Its agreement row compares it with the same chain free-running, so it is no independent check |
 
 Runs, all of 2026-12-21 on this design: **check** is `make check` (`signoff run
 signoff/autodbl.toml`, build/signoff/autodbl), **thermal** is `make thermal` (build/thermal: the 50 ns cold start and the preset steady run
-agree to 0.001 dB at tt and ff_cold) and
+agree to 0.001 dB at tt and ff_cold), **model** is the model bench run at each corner
+(`signoff sim signoff/autodbl.toml model --corner C --samples 0`, build/model_runs) and
 **routes** is the route tolerance of `doc/design_notes.md` (Chain). The trim table's output
 power at every code, the phase noise sweep and the crossed corners were not rerun on this
 revision. The corners are those of the specification, each with its IREF:
@@ -52,7 +53,7 @@ revision. The corners are those of the specification, each with its IREF:
 | VLOGIC | supply | 1.2 V +-10 % | trim and enable levels; may be absent while VCC is up |
 | VSS | ground | 0 V | substrate and RF return |
 | IREF | input | 90 to 110 uA into the pin, at most 1 pF on it | reference current; the pin sits at least 0.4 V under VCC at every corner, enabled or not (row iref_headroom), so a PMOS mirror on VCC can feed it |
-| EN | input | VLOGIC CMOS | high: on. Low, floating, or VLOGIC absent: every tail off, VCC and VLOGIC each under 10 uA (IREF excluded). 5 kohm in series and 0.84 Mohm to VSS, always on: at most 2 uA from the driver |
+| EN | input | VLOGIC CMOS | high: on, t_on after the EN edge with VCC and VLOGIC settled; VLOGIC reaches the enable logic through a 54 ns filter (40 kohm, 1.35 pF), and start-up with EN already high when the supplies rise is not characterised (no figure). Low, floating, or VLOGIC absent: every tail off, VCC and VLOGIC each under 10 uA (IREF excluded). 5 kohm in series and 0.84 Mohm to VSS, always on: at most 2 uA from the driver |
 | TRIM1, TRIM0 | input | VLOGIC CMOS | tank trim code; code 0 (both low, or open) gives the highest frequency. 20 kohm in series and 0.79 Mohm to VSS: at most 2 uA from the driver |
 | RFOUT | output | 50 ohm | the carrier, AC-coupled inside the match |
 
@@ -78,7 +79,10 @@ code nearest 61 GHz that the chain bench picks (code 1 at tt, 0 at ss_cold and s
 ff_cold), read at thermal steady state; t_on, the settling of the bias lines and the start-up
 peak come from the 8 ns cold start from EN low. Source: extraction, run check, except the
 oscillator's hold (read from check's cold-start waveforms from 5 ns on, as the chain bench now
-does) and the model rows (model, runs of the model bench after check, same day and blocks).
+does) and the model rows (model: the model bench of 2026-12-21 on the same circuits and drawn blocks, run
+at each corner with `signoff sim signoff/autodbl.toml model --corner C --samples 0`,
+build/model_runs; check's model rows are not kept).
+A figure in bold misses its limit and stands in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -87,16 +91,16 @@ does) and the model rows (model, runs of the model bench after check, same day a
 | output power (dBm) | >= -6 (>= -3 budget) | +3.08 | +1.14 | -0.78 | +5.32 |
 | 30 GHz spur (dBc) | <= -20 | -54.3 | -55.8 | -59.0 | -52.8 |
 | 90 GHz spur (dBc) | <= -20 | -55.6 | -60.6 | -62.7 | -50.9 |
-| enable to 90 % output (ns), t_on | <= 5 (3 aimed at) | 1.67 | 2.84 | 2.60 | 1.61 |
+| enable to 90 % output (ns), t_on, from the EN edge with VCC and VLOGIC settled | <= 5 (3 aimed at) | 1.67 | 2.84 | 2.60 | 1.61 |
 | DC power (mW) | <= 180 at tt | 113.3 | 95.8 | 96.0 | 131.8 |
 | DC-to-RF efficiency (%) | >= 1 at tt (stretch) | 1.79 | 1.36 | 0.87 | 2.58 |
 | doubler drive, peak a side (V) |  | 0.283 | 0.249 | 0.227 | 0.296 |
 | output change over the steady run (dB), settle | <= 0.1 | 0.002 | 0.002 | 0.002 | 0.001 |
 | cold start end against the steady run (dB), drift | <= 0.5 | 0.249 | 0.315 | 0.300 | 0.214 |
 | oscillator amplitude from 5 ns to 8 ns against settled (dB), osc_hold | <= 1 | 0.19 | 0.34 | 0.27 | 0.15 |
-| 2f common mode on the doubler bases (mV), cm2f | <= 20 | 39.1 | 38.0 | 32.9 | 31.2 |
-| bias lines within 2 % after EN (ns), bias_settle | <= 1 | 1.72 | 2.54 | 2.07 | 1.31 |
-| peak current a doubler cell, cold start (mA), dbl_cell_start | <= 3 | 2.39 | 1.96 | 1.64 | 3.04 |
+| 2f common mode on the doubler bases (mV), cm2f | <= 20 | **39.1** | **38.0** | **32.9** | **31.2** |
+| bias lines within 2 % after EN (ns), bias_settle | <= 1 | **1.72** | **2.54** | **2.07** | **1.31** |
+| peak current a doubler cell, cold start (mA), dbl_cell_start | <= 3 | 2.39 | 1.96 | 1.64 | **3.04** |
 | vdbl over its settled value in the cold start (mV) |  | 523 | 480 | 561 | 487 |
 | peak VCE, bases not held low (V) | <= 1.6 | 1.449 | 1.495 | 1.331 | 1.496 |
 | peak VCE, low-impedance bases (V) | <= 3.0 | 2.500 | 2.375 | 2.374 | 2.625 |
@@ -109,7 +113,7 @@ does) and the model rows (model, runs of the model bench after check, same day a
 | line driver phase margin (deg), ref_pm | >= 45 | 65.5 | 65.5 | 65.5 | 65.5 |
 | amplifier K, least, 1 to 100 GHz (amp_sp) | >= 1 | 104.3 | 97.7 | 130.3 | 85.0 |
 | amplifier \|delta\|, greatest (amp_sp) | <= 1 | 0.863 | 0.868 | 0.853 | 0.864 |
-| amplifier common-mode K, least (amp_sp) | >= 1 | 8.4 | 6.5 | 14.3 | -2.2 |
+| amplifier common-mode K, least (amp_sp) | >= 1 | 8.4 | 6.5 | 14.3 | **-2.2** |
 | doubler peak current a cell at 0.35 V drive (mA), dbl_drive | <= 3 | 1.69 | 1.52 | 1.41 | 2.00 |
 | doubler 30 GHz spur at 0.35 V drive (dBc), dbl_drive | <= -20 | -53.9 | -51.5 | -50.6 | -54.7 |
 | doubler bias shift at its driven peak (%), dbl_bias | <= 20 | 0.7 | 0.7 | 0.7 | 0.7 |
@@ -122,11 +126,11 @@ does) and the model rows (model, runs of the model bench after check, same day a
 | TRIM current from its driver, every state (uA), off | <= 2 | 1.52 | 1.26 | 1.24 | 1.87 |
 | trim gates with both TRIM pins open, EN high (V), off | <= 0.1 | 0.000 | 0.000 | 0.000 | 0.000 |
 | peak sg13_lv voltage while disabled (V), off | <= 1.32 | 1.206 | 1.246 | 1.196 | 1.320 |
-| phase noise at 10 MHz offset (dBc/Hz), model | <= -95 at ss_hot | n/a | n/a | n/a | n/a |
-| model against transistors, output power (dB), model | <= 1.5 | n/a | n/a | n/a | n/a |
-| output power from the model (dBm), model | >= -6 at ss_hot | n/a | n/a | n/a | n/a |
-| tank loaded Q, model |  | n/a | n/a | n/a | n/a |
-| tank power (dBm), model |  | n/a | n/a | n/a | n/a |
+| phase noise at 10 MHz offset (dBc/Hz), model | <= -95 at ss_hot | -115.7 | -115.5 | -113.4 | -117.8 |
+| model against the same chain free-running, output power (dB), model | <= 1.5 | 0.007 | 0.003 | 0.007 | 0.015 |
+| output power from the model (dBm), model | >= -6 at ss_hot | +3.02 | +1.09 | -0.83 | +5.24 |
+| tank loaded Q, model |  | 11.9 | 12.6 | 12.4 | 11.2 |
+| tank power (dBm), model |  | -2.24 | -3.42 | -4.06 | -0.84 |
 
 In the 8 fixed-seed mismatch samples at tt (check) the output power is +2.46 to +3.43 dBm, the
 worst 30 GHz spur -42.4 dBc and the worst 90 GHz spur -45.8 dBc. The spurs of the nominal runs,
@@ -144,8 +148,10 @@ oscillator's noise:
 
     L(fm) = 2 F k T / P_tank (1 + (f0 / (2 Q_L fm))^2),  plus 6 dB for the doubling
 
-P_tank and Q_L come from the driven and AC runs of the extracted oscillator, and F from the
-.noise density of every device and resistor across the bases at the oscillation frequency. The
+P_tank is the tank's loss at the swing where the core's conductance, read from the whole chain
+driven across the oscillator's bases, meets that loss; the loss, Q_L and F come from AC and
+.noise runs of the extracted front end across the bases at the oscillation frequency (F from
+the .noise density of every device and resistor there). The
 estimate is linear, so flicker noise and the noise that the switching core folds onto the
 carrier are not in it; a real oscillator will sit above this line near the carrier. The 10 MHz
 figure at each corner is in the table above. The sweep from 100 kHz to 100 MHz (`make
@@ -216,3 +222,8 @@ specification is met at every corner.
 | amp_k_cm | >= 1 | -2.18 at 56.5 GHz, ff_cold (6.5 to 14.3 elsewhere) | the held doubler's cells are followers onto a capacitive emitter node, a negative common-mode resistance near 2f at the fast corner |
 | cm2f | <= 20 mV | 31 to 39 mV | the trap's route and the route to the doubler, which the floorplan sets; about 0.6 dB of output |
 | bias_settle | <= 1 ns | 1.31 to 2.54 ns | the tail line comes up through the enable logic, the rail switch and the mirror's loop |
+
+Not built yet, and listed in `signoff/pending` under the design review's numbers: the five
+blocks drawn as one core with a floorplan (G2; the route lengths are each block's own), and a
+model built as a cascade of block runs (G4, H5; the model's agreement row compares it with the
+same chain free-running).
