@@ -46,9 +46,14 @@ HOLD_FROM = 5e-9
 # its own dissipation. A mismatch sample has no cold start and one steady run,
 # from the operating point's own thermal state, which holds every cell's DC
 # dissipation: its rows read output power and spurs with margins of dB.
-STEADY_STOP = 6e-9
-# a sample's rows read only output power and spurs, over its last 2 ns
-SAMPLE_STOP = 4e-9
+# The chain has settled 1 ns after the kick: the output over 1-3 ns is within 0.006 dB of
+# that over 3-5 ns at every corner (extracted).
+STEADY_STOP = 5e-9
+# A sample's rows read only output power and spurs, over its last 2 ns; from the
+# operating point it has settled by 1 ns (output over 1-3 ns within 0.004 dB of that over
+# 2-4 ns in samples 1, 4 and 8), and its settling is its last 1 ns against the 1 ns before.
+SAMPLE_STOP = 3e-9
+SAMPLE_SETTLE = 1e-9
 STEADY_RUNS = 2
 STEADY_SETTLE_DB = 0.05
 # 4 K: a first run that left up to 3.3 K on a bias sink moved p_out 0.03 to 0.05 dB in a
@@ -148,16 +153,19 @@ echo coilimpedance $&magnitude
     return echoed(output, "coilnoise", 1)[0] / echoed(impedance, "coilimpedance", 1)[0]
 
 
-def trim_search(folder, includes, npn, mos):
-    front = FRONT + "ven en_src 0 {vlogic}\n" + KICK
-    frequencies, peaks, headroom = {}, {"vce": {}, "mos": {}}, {}
+def trim_run(folder, includes, npn, mos, code, stress):
+    """One front-end run at the code: its doubled frequency in GHz and, with stress, the peaks and tail headroom."""
     reference = ("xdut.xfront.basep", "xdut.xfront.basen")
-    tails = [path for path, (_, base, _) in npn.items()
-             if base == "xdut.vtail" and path.startswith(("xdut.xfront.xosc.", "xdut.xfront.xbuf."))]
-    for code in CODES:
-        circuit = SOURCES + trim_levels(code) + front + ambient_start(npn)
-        saves = " ".join(f"v({net})" for net in devices.nets(npn, mos)) + f" v({reference[0]}) v({reference[1]})"
-        text = f"""autodbl front end at trim code {code}
+    circuit = SOURCES + trim_levels(code) + FRONT + "ven en_src 0 {vlogic}\n" + KICK + ambient_start(npn)
+    saves = f"v({reference[0]}) v({reference[1]})"
+    lines = []
+    if stress:
+        tails = [path for path, (_, base, _) in npn.items()
+                 if base == "xdut.vtail" and path.startswith(("xdut.xfront.xosc.", "xdut.xfront.xbuf."))]
+        saves = " ".join(f"v({net})" for net in devices.nets(npn, mos)) + " " + saves
+        lines = [*devices.peak_lines(npn, mos), "* tail headroom while oscillating",
+                 f"let late = time ge {TRIM_STOP - 0.6e-9:.4g}", *devices.least_vce_lines(npn, tails, "late")]
+    text = f"""autodbl front end at trim code {code}
 {includes}
 {circuit}
 .control
@@ -167,24 +175,66 @@ set wr_singlescale
 set wr_vecnames
 let vosc = v({reference[0]}) - v({reference[1]})
 wrdata trim{code}.txt vosc
-{chr(10).join(devices.peak_lines(npn, mos))}
-* tail headroom while oscillating
-let late = time ge {TRIM_STOP - 0.6e-9:.4g}
-{chr(10).join(devices.least_vce_lines(npn, tails, "late"))}
+{chr(10).join(lines)}
 .endc
 .end
 """
-        output = simulate(folder, f"trim{code}", text)
+    output = simulate(folder, f"trim{code}", text)
+    time, (vosc,) = spectrum.read_waveform(folder / f"trim{code}.txt", ["vosc"])
+    frequency = 2 * spectrum.fundamental(time, vosc, TRIM_STOP - 0.6e-9, TRIM_STOP) / 1e9
+    return frequency, output
+
+
+def trim_search(folder, includes, npn, mos):
+    """Every code, with the stress and tail headroom of each, for the rows that hold over every code."""
+    frequencies, peaks, headroom = {}, {"vce": {}, "mos": {}}, {}
+    for code in CODES:
+        frequencies[code], output = trim_run(folder, includes, npn, mos, code, stress=True)
         for path, value in devices.read_least(output).items():
             headroom[path] = min(value, headroom.get(path, value))
-        time, (vosc,) = spectrum.read_waveform(folder / f"trim{code}.txt", ["vosc"])
-        frequencies[code] = 2 * spectrum.fundamental(time, vosc, TRIM_STOP - 0.6e-9, TRIM_STOP) / 1e9
         for kind, values in devices.read_peaks(output).items():
             for path, value in values.items():
                 peaks[kind][path] = max(value, peaks[kind].get(path, value))
     if not headroom:
         raise BenchError("the trim runs name no oscillator or buffer tail")
+    falling(frequencies)
     return frequencies, peaks, headroom
+
+
+def nearest_trim(folder, includes, npn, mos):
+    """The code nearest TARGET_GHZ by bisection, for a bench that needs only the code: two or three runs.
+
+    Each code adds trim capacitance, so the frequency falls as the code rises;
+    the two codes whose frequencies bracket the target, or the end code beyond
+    it, hold the nearest one. Returns the frequencies of the codes run.
+    """
+    frequencies = {}
+
+    def frequency(code):
+        if code not in frequencies:
+            frequencies[code] = trim_run(folder, includes, npn, mos, code, stress=False)[0]
+        return frequencies[code]
+
+    low, high = 0, len(CODES) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(CODES[middle]) >= TARGET_GHZ:
+            low = middle
+        else:
+            high = middle
+    frequency(CODES[low])
+    frequency(CODES[high])
+    falling(frequencies)
+    return frequencies
+
+
+def falling(frequencies):
+    """Refuse a trim whose frequency does not fall as the code rises: the search rests on it."""
+    codes = sorted(frequencies)
+    for lower, higher in zip(codes, codes[1:]):
+        if not frequencies[lower] > frequencies[higher]:
+            raise BenchError(f"code {higher} gives {frequencies[higher]:.3f} GHz, not under code {lower}'s "
+                             f"{frequencies[lower]:.3f} GHz")
 
 
 def noise_points(sigma):
@@ -328,6 +378,8 @@ def steady_runs(folder, includes, code, npn, mos, f_osc, preset, count, stop=STE
         start = preset or {path: first for path, (_, first, _) in values.items()}
         residual, device = spectrum.peak({path: abs(targets[path] - start[path]) for path in targets})
         residuals.append(residual)
+        if run == count:
+            break
         time, (rfout, vosc) = spectrum.read_waveform(folder / f"steady{run}.txt", ["v(rfout)", "vosc"])
         periods = int(WINDOW * f_osc)
         moved = abs(window_levels(time, rfout, vosc, stop, periods)["p_out_dbm"]
@@ -348,7 +400,11 @@ def main():
 
     front_circuit = SOURCES + trim_levels(0) + FRONT + "ven en_src 0 {vlogic}\n"
     front_npn, front_mos = listing(folder, transient, front_circuit)
-    frequencies, trim_peaks, tail_headroom = trim_search(folder, transient, front_npn, front_mos)
+    # a sample's rows read no stress, so it searches only for its code
+    if sample and FORCED_CODE is None:
+        frequencies = nearest_trim(folder, transient, front_npn, front_mos)
+    else:
+        frequencies, trim_peaks, tail_headroom = trim_search(folder, transient, front_npn, front_mos)
     code = spectrum.nearest_code(frequencies, TARGET_GHZ) if FORCED_CODE is None else int(FORCED_CODE)
     if code not in CODES:
         raise BenchError(f"AUTODBL_CODE={FORCED_CODE} is not a trim code")
@@ -383,10 +439,14 @@ def main():
     f_osc = last["f_osc_hz"]
     periods = int(WINDOW * f_osc)
     start = stop - periods / f_osc
-    earlier = window_levels(time, rfout, vosc, stop - WINDOW, periods)
     p_dc, i_vcc, i_vlogic = (float(spectrum.uniform(time, record, start, stop, 0.05e-12)[1].mean())
                              for record in (pdc, ivcc, ivlogic))
-    settle_db = abs(last["p_out_dbm"] - earlier["p_out_dbm"])
+    if sample:
+        half = int(SAMPLE_SETTLE * f_osc)
+        settle_db = abs(window_levels(time, rfout, vosc, stop, half)["p_out_dbm"]
+                        - window_levels(time, rfout, vosc, stop - SAMPLE_SETTLE, half)["p_out_dbm"])
+    else:
+        settle_db = abs(last["p_out_dbm"] - window_levels(time, rfout, vosc, stop - WINDOW, periods)["p_out_dbm"])
     final = abs(spectrum.harmonic(time, rfout, 2 * f_osc, start, 2 * periods))
     osc_final = abs(spectrum.harmonic(time, vosc, f_osc, start, periods))
     cm2f = abs(spectrum.harmonic(time, vcm, 2 * f_osc, start, 2 * periods))

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from chain import FRONT, SOURCES, TARGET_GHZ, trim_levels, trim_search  # noqa: E402
+from chain import FRONT, SOURCES, TARGET_GHZ, nearest_trim, trim_levels  # noqa: E402
 from spice import (TRANSIENT, BenchError, ambient_start, chain_includes, echoed, environment, listing,  # noqa: E402
                    simulate)
 
@@ -21,10 +21,15 @@ from measure import spectrum  # noqa: E402
 from model import chain_model  # noqa: E402
 
 STEP = 0.5e-12
-DRIVEN_STOP = 1.5e-9
+# Each driven run has settled 1 ns after the drive starts: read over its last PERIODS
+# periods, the admittance that the drive sees came within 0.0005 mS and the output within
+# 0.0003 V of the same reading at 1.5 ns, at every swing (tt and ss_cold, extracted).
+DRIVEN_STOP = 1.0e-9
 PERIODS = 10
 OSC_SWINGS = (0.4, 0.6, 0.8, 1.0)        # V, differential peak across the bases
-CHAIN_STOP = 5e-9
+# The free-running chain has settled 2 ns after its kick: the output over 1-2 ns is
+# within 0.003 dB of that over 2-3 ns at every corner (extracted).
+CHAIN_STOP = 3e-9
 OFFSET = 10e6
 CELLS_A_SIDE = 10
 
@@ -216,7 +221,7 @@ def main():
 
     front_circuit = SOURCES + trim_levels(0) + FRONT + "ven en_src 0 {vlogic}\n"
     npn, mos = listing(folder, transient, front_circuit)
-    frequencies, _, _ = trim_search(folder, transient, npn, mos)
+    frequencies = nearest_trim(folder, transient, npn, mos)
     code = spectrum.nearest_code(frequencies, TARGET_GHZ)
     f_osc = frequencies[code] / 2 * 1e9
 

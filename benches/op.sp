@@ -2,8 +2,10 @@ autodbl operating point: bias lines, tail VCE and the IREF pin's headroom
 .include circuits/passives.spice
 .include circuits/autodbl.spice
 .include benches/iref_source.spice
-* KLU in place of the sparse solver: the same time points in half the time
-.option klu itl1=500 itl2=200
+* KLU in place of the sparse solver: the same time points in half the time;
+* noopiter: the operating point is found only by gmin or source stepping, so the
+* plain Newton attempt ahead of it is skipped (benches/spice.py)
+.option klu itl1=500 itl2=200 noopiter
 * 1 Gohm from every node to VSS, as in the chain decks: with EN low the node
 * between the rail's switch and its cascode has nothing else at DC
 .option gmin=1e-10 rshunt=1e9

@@ -3,7 +3,9 @@ Line driver stability: pin-to-line transfer with the chain enabled
 .include circuits/passives.spice
 .include circuits/autodbl.spice
 .include benches/iref_source.spice
-.option gmin=1e-10 rshunt=1e9 itl1=500 itl2=200
+* noopiter: the chain's operating point is found only by gmin stepping, so the
+* plain Newton attempt ahead of it is skipped (benches/spice.py)
+.option gmin=1e-10 rshunt=1e9 itl1=500 itl2=200 noopiter
 
 vcc vcc 0 {vdd}
 vccref vccref 0 {vdd}
@@ -25,7 +27,6 @@ iprobe 0 iref dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
 ac dec 40 10meg 100g
 let hr = real(v(xdut.vtail)/v(iref))
 let hi = imag(v(xdut.vtail)/v(iref))

@@ -28,7 +28,12 @@ def include_lines(paths):
     # and 1 Gohm from every node to ground, together under 1 uA, let the run through.
     # reltol 1e-3 in place of the configuration's 1e-4 takes 45 % off a chain run;
     # over 5 ns at tt it moved p_out by 0.05 dB and the frequency by 0.2 %.
-    return "\n".join(f".include {path}" for path in paths) + "\n.option gmin=1e-10 rshunt=1e9 reltol=1e-3 itl1=500 itl2=200"
+    # noopiter: the chain's operating point never converges by plain Newton, so ngspice
+    # spent up to 500 iterations on it before the gmin stepping that finds it. The stepping
+    # starts from zero either way, so the point and every figure are the same, sooner
+    # (a .noise deck of the chain in half the time).
+    return ("\n".join(f".include {path}" for path in paths)
+            + "\n.option gmin=1e-10 rshunt=1e9 reltol=1e-3 itl1=500 itl2=200 noopiter")
 
 
 def chain_includes(env):

@@ -151,7 +151,7 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
      - blocks t_on
      - Every steady figure from a thermal steady state: the chain bench presets each npn's
        thermal node from its own dissipation at the end of an 8 ns cold start and runs up to
-       two 6 ns steady runs. t_on is read on the cold start against the steady amplitude, and
+       two 5 ns steady runs. t_on is read on the cold start against the steady amplitude, and
        the output is held (G3).
      - ``tests/test_spectrum.py`` reads an envelope with an 11 ns tail and 0.38 dB to come at
        20 ns as 10.67 ns, not 7.08 ns. Rows ``t_on``, ``drift`` (cold start's end against the

@@ -23,7 +23,7 @@ BLOCKS = ("bias", "osc", "buf", "amp", "dbl")
 CHECK = ROOT / "build/signoff/autodbl/spec"
 OUT = ROOT / "doc"
 COLD_STOP = 8e-9
-STEADY_STOP = 6e-9
+STEADY_STOP = 5e-9
 WINDOW = 2e-9
 
 

@@ -30,7 +30,7 @@ and drawn blocks, run at each corner (`signoff sim signoff/autodbl.toml model --
 --samples 0`, build/model_runs), since check's model rows are not kept. The chain
 bench searches the trim code on the front end (four 1.2 ns runs), starts the whole chain from
 EN low for 8 ns (t_on, start-up, stress at the edge), presets every cell's thermal node from
-its own dissipation, and reads every steady figure from a 6 ns run at that thermal state.
+its own dissipation, and reads every steady figure from a 5 ns run at that thermal state.
 `make thermal` compares that preset with a 50 ns cold start: they agree to 0.001 dB at tt and
 ff_cold (`doc/design_notes.md`, Chain).
 A figure in bold misses its limit and stands in `signoff/pending`. The datasheet,
