@@ -48,8 +48,8 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
      - Tank near 35 ohm a side, 2 x 6 core at 12 mA, budget from swing, reactance and Q.
      - ``model/budget.py`` gives -100.4 dBc/Hz. The ``model`` bench prints the tank's loaded Q,
        power and swing at every corner and judges row ``pn_10m`` at ss_hot: -113.4 dBc/Hz,
-       Q_L 12.4, tank -4.06 dBm at 0.69 V (Leeson-type estimate on .noise; model bench at
-       ss_hot, ``build/model_runs``).
+       Q_L 12.4, tank -4.06 dBm at 0.69 V (Leeson-type estimate on .noise; check's model bench
+       at ss_hot).
    * - R5
      - A cell's 4.9 ns thermal time constant makes short windows read low.
      - costs margin, CI time
@@ -190,7 +190,7 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
      - The doubler's average current is held, by its tail cells rather than a loop; the
        sensitivity budget is in ``doc/design_notes.md`` (Output sensitivity).
      - ``dbl_hold`` (``signoff/dbl.toml``): 2.35 to 2.67 dB of output for 0.25 to 0.40 V of
-       drive, about 0.6 dB per dB. The chain: p_out from -0.78 dBm at ss_hot (90 uA) to +5.32 dBm at ff_cold (110 uA), where the
+       drive, about 0.6 dB per dB. The chain: p_out from -0.77 dBm at ss_hot (90 uA) to +5.32 dBm at ff_cold (110 uA), where the
        low-impedance peak VCE is 2.625 V (check); at tt +1.95 and +4.05 dBm at 90 and 110 uA.
    * - H2
      - A servo on the doubler's average current winds vdbl up while the doubler is undriven.
@@ -219,7 +219,7 @@ shows. Runs are the benches of ``signoff/autodbl.toml`` on the extracted blocks,
        minimum-size input stages.
      - ``off`` states "release" (EN high, then released) and "trim_release" (both TRIM pins
        released with EN high), rows ``off_current_release`` and ``trim_release_low``:
-       VCC 6.38 to 7.11 uA after EN is released; both TRIM pins open with EN high put the
+       VCC 6.35 to 7.10 uA after EN is released; both TRIM pins open with EN high put the
        trim gates at 0 V. A released TRIM pin decays through its pull-down and the input's 120 fF
        in about 0.1 us, so 17 ns after its release it still reads 1.04 to 1.28 V (check). Row ``t_on``.
    * - H5

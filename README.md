@@ -23,11 +23,8 @@ absent, every tail is off.
 
 The figures below are extracted: every bench ran on the netlists extracted from the five drawn
 blocks, with coils and lines as lumped models and the corners' IREF. They come from one `make
-check` of this design on 2026-12-21 (build/signoff/autodbl), except that the oscillator's
-hold is read from that run's cold-start waveforms with the reading the chain bench now makes
-(5 to 8 ns), and the model rows come from the model bench of 2026-12-21 on the same circuits
-and drawn blocks, run at each corner (`signoff sim signoff/autodbl.toml model --corner C
---samples 0`, build/model_runs), since check's model rows are not kept. The chain
+check` of this design on 2026-12-21 (build/signoff/autodbl), the model rows from that run's
+model bench (its printed figures in `spec/model/C/command.log`). The chain
 bench searches the trim code on the front end (four 1.2 ns runs), starts the whole chain from
 EN low for 8 ns (t_on, start-up, stress at the edge), presets every cell's thermal node from
 its own dissipation, and reads every steady figure from a 5 ns run at that thermal state.
@@ -40,25 +37,25 @@ A figure in bold misses its limit and stands in `signoff/pending`. The datasheet
 |---|---|---|---|---|---|
 | trim code (front-end search) |  | 1 | 0 | 0 | 3 |
 | output frequency (GHz) | 58 to 64 | 61.57 | 60.91 | 60.42 | 61.49 |
-| output power (dBm) | >= -6 (>= -3 budget) | +3.08 | +1.14 | -0.78 | +5.32 |
-| 30 GHz spur (dBc) | <= -20 | -54.3 | -55.8 | -59.0 | -52.8 |
-| 90 GHz spur (dBc) | <= -20 | -55.6 | -60.6 | -62.7 | -50.9 |
+| output power (dBm) | >= -6 (>= -3 budget) | +3.08 | +1.14 | -0.77 | +5.32 |
+| 30 GHz spur (dBc) | <= -20 | -54.3 | -55.9 | -59.1 | -52.8 |
+| 90 GHz spur (dBc) | <= -20 | -55.6 | -60.0 | -62.6 | -50.9 |
 | enable to 90 % output (ns), t_on, from the EN edge with VCC and VLOGIC settled | <= 5 (3 aimed at) | 1.67 | 2.84 | 2.60 | 1.61 |
-| DC power (mW) | <= 180 at tt | 113.3 | 95.8 | 96.0 | 131.8 |
+| DC power (mW) | <= 180 at tt | 113.2 | 95.8 | 96.0 | 131.7 |
 | DC-to-RF efficiency (%) | >= 1 at tt (stretch) | 1.79 | 1.36 | 0.87 | 2.58 |
 | doubler drive, peak a side (V) |  | 0.283 | 0.249 | 0.227 | 0.296 |
-| output change over the steady run (dB), settle | <= 0.1 | 0.002 | 0.002 | 0.002 | 0.001 |
-| cold start end against the steady run (dB), drift | <= 0.5 | 0.249 | 0.315 | 0.300 | 0.214 |
+| output change over the steady run (dB), settle | <= 0.1 | 0.003 | 0.004 | 0.004 | 0.002 |
+| cold start end against the steady run (dB), drift | <= 0.5 | 0.248 | 0.314 | 0.299 | 0.214 |
 | oscillator amplitude from 5 ns to 8 ns against settled (dB), osc_hold | <= 1 | 0.19 | 0.34 | 0.27 | 0.15 |
 | 2f common mode on the doubler bases (mV), cm2f | <= 20 | **39.1** | **38.0** | **32.9** | **31.2** |
 | bias lines within 2 % after EN (ns), bias_settle | <= 1 | **1.72** | **2.54** | **2.07** | **1.31** |
 | peak current a doubler cell, cold start (mA), dbl_cell_start | <= 3 | 2.39 | 1.96 | 1.64 | **3.04** |
-| vdbl over its settled value in the cold start (mV) |  | 523 | 480 | 561 | 487 |
+| vdbl over its settled value in the cold start (mV) |  | 523 | 480 | 561 | 488 |
 | peak VCE, bases not held low (V) | <= 1.6 | 1.449 | 1.495 | 1.331 | 1.496 |
 | peak VCE, low-impedance bases (V) | <= 3.0 | 2.500 | 2.375 | 2.374 | 2.625 |
 | peak sg13_lv voltage (V), chain | <= 1.32 | 1.207 | 1.252 | 1.147 | 1.320 |
 | least oscillator and buffer tail VCE while oscillating (V) | >= 0.3 | 0.618 | 0.385 | 0.544 | 0.751 |
-| thermal residual of the steady run (K) |  | 2.81 | 3.10 | 2.73 | 3.32 |
+| thermal residual of the steady run (K) |  | 2.69 | 2.96 | 2.61 | 3.13 |
 | EN current, chain (uA) |  | 1.46 | 1.21 | 1.19 | 1.80 |
 | least tail VCE at the operating point (V), op | >= 0.3 | 0.635 | 0.428 | 0.590 | 0.702 |
 | IREF pin under VCC, 90 to 110 uA, EN high and low (V), op | >= 0.4 | 1.129 | 0.902 | 0.993 | 1.271 |
@@ -69,26 +66,26 @@ A figure in bold misses its limit and stands in `signoff/pending`. The datasheet
 | doubler peak current a cell at 0.35 V drive (mA), dbl_drive | <= 3 | 1.69 | 1.52 | 1.41 | 2.00 |
 | doubler 30 GHz spur at 0.35 V drive (dBc), dbl_drive | <= -20 | -53.9 | -51.5 | -50.6 | -54.7 |
 | doubler bias shift at its driven peak (%), dbl_bias | <= 20 | 0.7 | 0.7 | 0.7 | 0.7 |
-| VCC current 180-200 ns after EN falls (uA), off | <= 10 | 5.48 | 5.35 | 4.82 | 6.59 |
+| VCC current 180-200 ns after EN falls (uA), off | <= 10 | 5.46 | 5.34 | 4.81 | 6.58 |
 | VCC current, VLOGIC at 0 V (uA), off | <= 10 | 4.83 | 4.80 | 3.75 | 6.24 |
 | VCC current, EN floating (uA), off | <= 10 | 5.02 | 4.80 | 3.75 | 6.24 |
-| VCC current, EN released from high (uA), off | <= 10 | 6.38 | 6.69 | 6.54 | 7.11 |
-| VLOGIC current with EN low (uA), off | <= 10 | 4.13 | 3.17 | 2.44 | 6.55 |
+| VCC current, EN released from high (uA), off | <= 10 | 6.35 | 6.64 | 6.48 | 7.10 |
+| VLOGIC current with EN low (uA), off | <= 10 | 4.12 | 3.16 | 2.43 | 6.55 |
 | EN current from its driver, every state (uA), off | <= 2 | 1.46 | 1.21 | 1.19 | 1.80 |
 | TRIM current from its driver, every state (uA), off | <= 2 | 1.52 | 1.26 | 1.24 | 1.87 |
 | trim gates with both TRIM pins open, EN high (V), off | <= 0.1 | 0.000 | 0.000 | 0.000 | 0.000 |
-| peak sg13_lv voltage while disabled (V), off | <= 1.32 | 1.206 | 1.246 | 1.196 | 1.320 |
+| peak sg13_lv voltage while disabled (V), off | <= 1.32 | 1.207 | 1.246 | 1.195 | 1.320 |
 | phase noise at 10 MHz offset (dBc/Hz), model | <= -95 at ss_hot | -115.7 | -115.5 | -113.4 | -117.8 |
-| model against the same chain free-running, output power (dB), model | <= 1.5 | 0.007 | 0.003 | 0.007 | 0.015 |
-| output power from the model (dBm), model | >= -6 at ss_hot | +3.02 | +1.09 | -0.83 | +5.24 |
+| model against the same chain free-running, output power (dB), model | <= 1.5 | 0.006 | 0.008 | 0.010 | 0.001 |
+| output power from the model (dBm), model | >= -6 at ss_hot | +3.02 | +1.10 | -0.82 | +5.25 |
 | tank loaded Q, model |  | 11.9 | 12.6 | 12.4 | 11.2 |
-| tank power (dBm), model |  | -2.24 | -3.42 | -4.06 | -0.84 |
+| tank power (dBm), model |  | -2.24 | -3.42 | -4.06 | -0.85 |
 
-In the 8 fixed-seed mismatch samples at tt the output power is +2.46 to +3.43 dBm (row p_out_mismatch,
-at least -4.5 dBm), the worst 30 GHz spur -42.4 dBc and the worst 90 GHz spur -45.8 dBc.
+In the 8 fixed-seed mismatch samples at tt the output power is +2.45 to +3.42 dBm (row p_out_mismatch,
+at least -4.5 dBm), the worst 30 GHz spur -42.7 dBc and the worst 90 GHz spur -45.7 dBc.
 Neither planted circuit fault is caught on this design, and both stand in `signoff/pending`:
 `tests/faults/feed_coil_decimal.patch` (the feed coil at 3.1 pH in place of 31 pH) leaves the
-model's output at ss_hot at -5.23 dBm, over the row's -6 dBm, and
+model's output at ss_hot at -5.22 dBm, over the row's -6 dBm, and
 `tests/faults/dbl_tail_width.patch` (the doubler's tail resistors at half their value) stays
 under row dbl_peak_cell's 3 mA. LVS caught the planted layout fault of the buffer
 (`tests/faults/buf_layout.patch`). Each block's own configuration passed DRC, LVS and its rows at tt, ss_cold, ss_hot
@@ -187,24 +184,30 @@ at 10 MHz offset is -100.4 dBc/Hz at the 60 GHz output, 85 C and a noise factor 
 
 ## Benches and CPU time
 
-CPU time of each bench at one corner, from the start and end times of its folder in `make
-check` (eight benches at a time on 8 cores, one thread an ngspice run):
+Time of each run, from the start and end of its folder in the `.ci/run` below (eight runs at a
+time on 8 cores, one thread an ngspice run, so about its CPU time; with three other runs on
+the machine a run takes about two thirds of it):
 
-| Bench | What it runs | CPU time |
+| Bench | What it runs | Minutes a run |
 |---|---|---|
-| chain | trim search (four 1.2 ns front-end runs), the 8 ns cold start from EN low, one 6 ns steady run from the thermal preset (a second only if a cell is over 4 K from its target or the output still moves 0.05 dB) | 10 to 12 minutes |
-| chain, mismatch sample | trim search and one steady run from the operating point's own thermal state | 7 minutes with a 6 ns steady run; the steady run of a sample is now 4 ns |
-| off | the chain disabled four ways to 200 ns, EN held high with both TRIM pins released (20 ns) and with both open | 8 to 9 minutes, before its step limit went from 50 ps to 0.25 ns and its edges from 3 to 1.5 ns |
-| model | trim search, four 1.5 ns runs of the driven chain, AC and .noise runs, a 5 ns free-running chain | about 12 minutes at ss_hot, run beside the make check |
-| op, ref_pm, amp_sp, dbl_drive, dbl_bias | operating point and IREF headroom, line driver, amplifier S-parameters, doubler sweep and quiescent shift | under 2 minutes each |
+| chain | trim search (four 1.2 ns front-end runs, each with its stress), the 8 ns cold start from EN low, one 5 ns steady run from the thermal preset (a second only if a cell is over 4 K from its target or the output still moves 0.05 dB) | 11.3 to 14.4 |
+| chain, mismatch sample | the code by bisection (two front-end runs) and one 3 ns steady run from the operating point's own thermal state | 3.6 to 4.6 |
+| model | the code by bisection (two or three front-end runs), four 1.0 ns runs of the driven chain, AC and .noise runs, a 3 ns free-running chain | 7.8 to 9.8; 5.4 for its fault's rerun at ss_hot, alone |
+| off | the chain disabled four ways to 200 ns, EN held high with both TRIM pins released (20 ns) and with both open | 3.3 to 4.7 |
+| op | operating point, and the IREF pin at 90 and 110 uA with EN high and low | 1.5 to 3.9 |
+| ref_pm, amp_sp, dbl_drive, dbl_bias | line driver, amplifier S-parameters, doubler sweep and quiescent shift | under 1.3 |
 
-A whole `.ci/run` on a clean clone of this design (`make check`, every configuration, 8 cores, with two to five
-other runs on the machine for its first half) took 49.5 minutes and 242 CPU-minutes (user time),
-over the 30 minutes and 200 CPU-minutes budgeted for CI: the autodbl configuration's benches
-took 34 minutes, its two planted faults' reruns 11 minutes, and the five blocks' own
-configurations the rest. The mismatch samples (eight chain runs), the model at four corners with
-its fault's rerun, and the off bench are the largest items. The transient decks use ngspice's KLU solver, which halves a chain run against the
-default solver with the same time points; `.noise` keeps the default solver.
+A whole `.ci/run` on a clean clone of this design (`make check`, every configuration, 8 cores,
+nothing else on the machine) took 31.3 minutes and 184 CPU-minutes (user time): autodbl's
+sign-off 26.0 minutes (its benches 20.5, its two planted faults' reruns 5.5, nearly all of it
+the model at ss_hot), the five blocks' configurations about 5 minutes and the tests and
+layouts the rest. That is within the 200 CPU-minutes budgeted for CI and 1.3 minutes over its 30
+minutes. Where a bench needs only the code (the model, a mismatch sample), it searches by
+bisection, since the frequency falls as the code rises; each run stops where its figures have
+settled (`doc/design_notes.md`, Benches). The transient decks use ngspice's KLU solver, which
+halves a chain run against the default solver with the same time points; `.noise` keeps the
+default solver. The chain's operating points are found only by gmin or source stepping, so
+its decks skip the plain Newton attempt ahead of it (noopiter).
 
 ## Documents
 

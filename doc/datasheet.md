@@ -32,9 +32,9 @@ Every figure says where it comes from:
 
 Runs, all of 2026-12-21 on this design: **check** is `make check` (`signoff run
 signoff/autodbl.toml`, build/signoff/autodbl), **thermal** is `make thermal` (build/thermal: the 50 ns cold start and the preset steady run
-agree to 0.001 dB at tt and ff_cold), **model** is the model bench run at each corner
-(`signoff sim signoff/autodbl.toml model --corner C --samples 0`, build/model_runs) and
-**routes** is the route tolerance of `doc/design_notes.md` (Chain). The trim table's output
+agree to 0.001 dB at tt and ff_cold) and
+**routes** is the route tolerance of `doc/design_notes.md` (Chain); thermal and routes ran
+with the chain bench's earlier 6 ns steady run, now 5 ns. The trim table's output
 power at every code, the phase noise sweep and the crossed corners were not rerun on this
 revision. The corners are those of the specification, each with its IREF:
 
@@ -77,36 +77,33 @@ Every figure is given at each corner, with that corner's IREF; the least and gre
 four columns are the minimum and maximum, and tt is typical. The chain figures are at the trim
 code nearest 61 GHz that the chain bench picks (code 1 at tt, 0 at ss_cold and ss_hot, 3 at
 ff_cold), read at thermal steady state; t_on, the settling of the bias lines and the start-up
-peak come from the 8 ns cold start from EN low. Source: extraction, run check, except the
-oscillator's hold (read from check's cold-start waveforms from 5 ns on, as the chain bench now
-does) and the model rows (model: the model bench of 2026-12-21 on the same circuits and drawn blocks, run
-at each corner with `signoff sim signoff/autodbl.toml model --corner C --samples 0`,
-build/model_runs; check's model rows are not kept).
+peak come from the 8 ns cold start from EN low. Source: extraction, run check; the model rows
+are model, from check's model bench.
 A figure in bold misses its limit and stands in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | trim code (front-end search) |  | 1 | 0 | 0 | 3 |
 | output frequency (GHz) | 58 to 64 | 61.57 | 60.91 | 60.42 | 61.49 |
-| output power (dBm) | >= -6 (>= -3 budget) | +3.08 | +1.14 | -0.78 | +5.32 |
-| 30 GHz spur (dBc) | <= -20 | -54.3 | -55.8 | -59.0 | -52.8 |
-| 90 GHz spur (dBc) | <= -20 | -55.6 | -60.6 | -62.7 | -50.9 |
+| output power (dBm) | >= -6 (>= -3 budget) | +3.08 | +1.14 | -0.77 | +5.32 |
+| 30 GHz spur (dBc) | <= -20 | -54.3 | -55.9 | -59.1 | -52.8 |
+| 90 GHz spur (dBc) | <= -20 | -55.6 | -60.0 | -62.6 | -50.9 |
 | enable to 90 % output (ns), t_on, from the EN edge with VCC and VLOGIC settled | <= 5 (3 aimed at) | 1.67 | 2.84 | 2.60 | 1.61 |
-| DC power (mW) | <= 180 at tt | 113.3 | 95.8 | 96.0 | 131.8 |
+| DC power (mW) | <= 180 at tt | 113.2 | 95.8 | 96.0 | 131.7 |
 | DC-to-RF efficiency (%) | >= 1 at tt (stretch) | 1.79 | 1.36 | 0.87 | 2.58 |
 | doubler drive, peak a side (V) |  | 0.283 | 0.249 | 0.227 | 0.296 |
-| output change over the steady run (dB), settle | <= 0.1 | 0.002 | 0.002 | 0.002 | 0.001 |
-| cold start end against the steady run (dB), drift | <= 0.5 | 0.249 | 0.315 | 0.300 | 0.214 |
+| output change over the steady run (dB), settle | <= 0.1 | 0.003 | 0.004 | 0.004 | 0.002 |
+| cold start end against the steady run (dB), drift | <= 0.5 | 0.248 | 0.314 | 0.299 | 0.214 |
 | oscillator amplitude from 5 ns to 8 ns against settled (dB), osc_hold | <= 1 | 0.19 | 0.34 | 0.27 | 0.15 |
 | 2f common mode on the doubler bases (mV), cm2f | <= 20 | **39.1** | **38.0** | **32.9** | **31.2** |
 | bias lines within 2 % after EN (ns), bias_settle | <= 1 | **1.72** | **2.54** | **2.07** | **1.31** |
 | peak current a doubler cell, cold start (mA), dbl_cell_start | <= 3 | 2.39 | 1.96 | 1.64 | **3.04** |
-| vdbl over its settled value in the cold start (mV) |  | 523 | 480 | 561 | 487 |
+| vdbl over its settled value in the cold start (mV) |  | 523 | 480 | 561 | 488 |
 | peak VCE, bases not held low (V) | <= 1.6 | 1.449 | 1.495 | 1.331 | 1.496 |
 | peak VCE, low-impedance bases (V) | <= 3.0 | 2.500 | 2.375 | 2.374 | 2.625 |
 | peak sg13_lv voltage (V), chain | <= 1.32 | 1.207 | 1.252 | 1.147 | 1.320 |
 | least oscillator and buffer tail VCE while oscillating (V) | >= 0.3 | 0.618 | 0.385 | 0.544 | 0.751 |
-| thermal residual of the steady run (K) |  | 2.81 | 3.10 | 2.73 | 3.32 |
+| thermal residual of the steady run (K) |  | 2.69 | 2.96 | 2.61 | 3.13 |
 | EN current, chain (uA) |  | 1.46 | 1.21 | 1.19 | 1.80 |
 | least tail VCE at the operating point (V), op | >= 0.3 | 0.635 | 0.428 | 0.590 | 0.702 |
 | IREF pin under VCC, 90 to 110 uA, EN high and low (V), op | >= 0.4 | 1.129 | 0.902 | 0.993 | 1.271 |
@@ -117,23 +114,23 @@ A figure in bold misses its limit and stands in `signoff/pending`.
 | doubler peak current a cell at 0.35 V drive (mA), dbl_drive | <= 3 | 1.69 | 1.52 | 1.41 | 2.00 |
 | doubler 30 GHz spur at 0.35 V drive (dBc), dbl_drive | <= -20 | -53.9 | -51.5 | -50.6 | -54.7 |
 | doubler bias shift at its driven peak (%), dbl_bias | <= 20 | 0.7 | 0.7 | 0.7 | 0.7 |
-| VCC current 180-200 ns after EN falls (uA), off | <= 10 | 5.48 | 5.35 | 4.82 | 6.59 |
+| VCC current 180-200 ns after EN falls (uA), off | <= 10 | 5.46 | 5.34 | 4.81 | 6.58 |
 | VCC current, VLOGIC at 0 V (uA), off | <= 10 | 4.83 | 4.80 | 3.75 | 6.24 |
 | VCC current, EN floating (uA), off | <= 10 | 5.02 | 4.80 | 3.75 | 6.24 |
-| VCC current, EN released from high (uA), off | <= 10 | 6.38 | 6.69 | 6.54 | 7.11 |
-| VLOGIC current with EN low (uA), off | <= 10 | 4.13 | 3.17 | 2.44 | 6.55 |
+| VCC current, EN released from high (uA), off | <= 10 | 6.35 | 6.64 | 6.48 | 7.10 |
+| VLOGIC current with EN low (uA), off | <= 10 | 4.12 | 3.16 | 2.43 | 6.55 |
 | EN current from its driver, every state (uA), off | <= 2 | 1.46 | 1.21 | 1.19 | 1.80 |
 | TRIM current from its driver, every state (uA), off | <= 2 | 1.52 | 1.26 | 1.24 | 1.87 |
 | trim gates with both TRIM pins open, EN high (V), off | <= 0.1 | 0.000 | 0.000 | 0.000 | 0.000 |
-| peak sg13_lv voltage while disabled (V), off | <= 1.32 | 1.206 | 1.246 | 1.196 | 1.320 |
+| peak sg13_lv voltage while disabled (V), off | <= 1.32 | 1.207 | 1.246 | 1.195 | 1.320 |
 | phase noise at 10 MHz offset (dBc/Hz), model | <= -95 at ss_hot | -115.7 | -115.5 | -113.4 | -117.8 |
-| model against the same chain free-running, output power (dB), model | <= 1.5 | 0.007 | 0.003 | 0.007 | 0.015 |
-| output power from the model (dBm), model | >= -6 at ss_hot | +3.02 | +1.09 | -0.83 | +5.24 |
+| model against the same chain free-running, output power (dB), model | <= 1.5 | 0.006 | 0.008 | 0.010 | 0.001 |
+| output power from the model (dBm), model | >= -6 at ss_hot | +3.02 | +1.10 | -0.82 | +5.25 |
 | tank loaded Q, model |  | 11.9 | 12.6 | 12.4 | 11.2 |
-| tank power (dBm), model |  | -2.24 | -3.42 | -4.06 | -0.84 |
+| tank power (dBm), model |  | -2.24 | -3.42 | -4.06 | -0.85 |
 
-In the 8 fixed-seed mismatch samples at tt (check) the output power is +2.46 to +3.43 dBm, the
-worst 30 GHz spur -42.4 dBc and the worst 90 GHz spur -45.8 dBc. The spurs of the nominal runs,
+In the 8 fixed-seed mismatch samples at tt (check) the output power is +2.45 to +3.42 dBm, the
+worst 30 GHz spur -42.7 dBc and the worst 90 GHz spur -45.7 dBc. The spurs of the nominal runs,
 -51 dBc and under, are near the resolution of the 2 ns record (lines 60 to 90 dB under the
 carrier at multiples of f/5 come from its sampling), so spurs under about -55 dBc are not
 resolved.
@@ -180,11 +177,11 @@ Run check.
 |---|---|---|---|---|---|---|
 | VCC | enabled, oscillating (mA) | 45.2 | 40.3 | 40.4 | 50.1 |  |
 | VLOGIC | enabled, oscillating (mA) | 0.162 | 0.156 | 0.153 | 0.163 |  |
-| VCC | EN low, 180-200 ns after it falls (uA) | 5.48 | 5.35 | 4.82 | 6.59 | <= 10 |
+| VCC | EN low, 180-200 ns after it falls (uA) | 5.46 | 5.34 | 4.81 | 6.58 | <= 10 |
 | VCC | VLOGIC at 0 V (uA) | 4.83 | 4.80 | 3.75 | 6.24 | <= 10 |
 | VCC | EN floating (uA) | 5.02 | 4.80 | 3.75 | 6.24 | <= 10 |
-| VCC | EN released from high (uA) | 6.38 | 6.69 | 6.54 | 7.11 | <= 10 |
-| VLOGIC | EN low (uA) | 4.13 | 3.17 | 2.44 | 6.55 | <= 10 |
+| VCC | EN released from high (uA) | 6.35 | 6.64 | 6.48 | 7.10 | <= 10 |
+| VLOGIC | EN low (uA) | 4.12 | 3.16 | 2.43 | 6.55 | <= 10 |
 
 ## Area
 

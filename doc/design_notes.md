@@ -19,7 +19,7 @@ cold start and thermally preset steady run (scratch folders, the drawn blocks of
 | IREF | -7.15 dB for -10 %, +4.21 dB for +10 % at tt, about 0.57 dB per % | drive +-0.8 dB, held doubler current +-0.8 dB: about 0.11 dB per % | -1.13 dB for -10 %, +0.97 dB for +10 % at tt (+1.95 and +4.05 dBm against +3.08): about 0.10 dB per % |
 | cells' temperature | +0.91 dB from the cold start's end at 8 ns to the steady run at tt, while the cells warmed 3.0 K on average: about 0.30 dB per K | tails held by their replica, doubler current held: under 0.02 dB per K | -0.006 dB per K of the doubler cells (doubler block, schematic, scratch); the cold start's end at 8 ns stays 0.21 to 0.32 dB under the steady run over the corners (drift) |
 | drive on the doubler | about 3 dB per dB (class B near its knee) | about 0.25 dB per dB with the average current held | 0.57 to 0.65 dB per dB from 0.25 to 0.40 V (dbl_hold, extracted) |
-| spread over the corners | -4.9 to +4.4 dBm at 100 uA (9.3 dB); -14.4 dBm at ss_cold with 90 uA, +8.6 dBm at ff_cold with 110 uA | about 4 dB with IREF at its ends | -0.78 dBm (ss_hot, 90 uA) to +5.32 dBm (ff_cold, 110 uA): 6.1 dB, inside the window |
+| spread over the corners | -4.9 to +4.4 dBm at 100 uA (9.3 dB); -14.4 dBm at ss_cold with 90 uA, +8.6 dBm at ff_cold with 110 uA | about 4 dB with IREF at its ends | -0.77 dBm (ss_hot, 90 uA) to +5.32 dBm (ff_cold, 110 uA): 6.1 dB, inside the window |
 
 A replica alone holds the tails but leaves the doubler tripling the drive's 2 to 3 dB of
 process spread and the +-0.8 dB of IREF, and a limiting amplifier alone still follows its own
@@ -713,6 +713,25 @@ zeros. Fix: each figure is checked for length before it is printed.
 **A listing run with no analysis exits with status 1.** The chain bench reads the device
 list from `listing e`; ngspice reports an empty netlist when no analysis follows. Fix: the
 listing run solves the operating point first, which also checks it.
+
+**The model bench ran past its 20 minutes at ff_cold in CI.** A whole sign-off took 42.5
+minutes and 243 CPU-minutes for autodbl alone on 8 cores, and the blocks another 30
+CPU-minutes. With eight runs at a time each ngspice run takes about 1.5 times as long as with
+three, and the model's corners started only after the chain's twelve runs, so a model run took
+15 to 19 minutes here and over 20 on the CI machine. The model searched all four codes, ran four
+1.5 ns driven runs and a 5 ns free-running chain, though its figures had settled by 1.0 and
+2 ns, and every operating point of the chain decks first spent up to 500 plain Newton
+iterations that never converged before the gmin stepping that found it (a .noise deck of the
+chain 27 s, 13 s without them, the same figures). Fix: the code by bisection where a bench
+needs only the code (model, mismatch samples: two or three front-end runs, and a trim whose
+frequency does not fall with the code fails the bench), the driven runs at 1.0 ns, the
+free-running chain at 3 ns, the nominal steady run at 5 ns and a sample's at 3 ns (each window
+within 0.006 dB of the longer run's), noopiter in the chain decks, `op.sp` and `ref_pm.sp`, one
+operating point fewer in `ref_pm.sp`, and KLU in the bias block's deck (37 % less time, figures
+equal to seven digits). A model run now takes 7.8 to 9.8 minutes in a whole sign-off, and the
+whole `.ci/run` 31.3 minutes and 184 CPU-minutes. A drive stepped through the four swings in
+one 2.7 ns run was tried and dropped: 0.6 ns after each step the core's conductance was still
+0.2 to 0.5 % short of the separate runs' and the output at ss_hot 0.024 dB low.
 
 ## Crossed corners
 
