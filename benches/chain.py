@@ -202,28 +202,35 @@ def trim_search(folder, includes, npn, mos):
 
 
 def nearest_trim(folder, includes, npn, mos):
-    """The code nearest TARGET_GHZ by bisection, for a bench that needs only the code: two or three runs.
+    """The frequencies of the codes run to find the one nearest TARGET_GHZ, for a bench that needs
+    only the code: two or three front-end runs."""
+    return bisect_code(lambda code: trim_run(folder, includes, npn, mos, code, stress=False)[0])
+
+
+def bisect_code(frequency, codes=CODES, target=TARGET_GHZ):
+    """The frequencies (GHz) of the codes that bisection runs to find the one nearest the target.
 
     Each code adds trim capacitance, so the frequency falls as the code rises;
     the two codes whose frequencies bracket the target, or the end code beyond
-    it, hold the nearest one. Returns the frequencies of the codes run.
+    it, hold the nearest one. frequency(code) runs one code.
     """
     frequencies = {}
 
-    def frequency(code):
+    def run(index):
+        code = codes[index]
         if code not in frequencies:
-            frequencies[code] = trim_run(folder, includes, npn, mos, code, stress=False)[0]
+            frequencies[code] = frequency(code)
         return frequencies[code]
 
-    low, high = 0, len(CODES) - 1
+    low, high = 0, len(codes) - 1
     while high - low > 1:
         middle = (low + high) // 2
-        if frequency(CODES[middle]) >= TARGET_GHZ:
+        if run(middle) >= target:
             low = middle
         else:
             high = middle
-    frequency(CODES[low])
-    frequency(CODES[high])
+    run(low)
+    run(high)
     falling(frequencies)
     return frequencies
 
