@@ -201,8 +201,11 @@ A whole `.ci/run` on a clean clone of this design (`make check`, every configura
 nothing else on the machine) took 31.3 minutes and 184 CPU-minutes (user time): autodbl's
 sign-off 26.0 minutes (its benches 20.5, its two planted faults' reruns 5.5, nearly all of it
 the model at ss_hot), the five blocks' configurations about 5 minutes and the tests and
-layouts the rest. That is within the 200 CPU-minutes budgeted for CI and 1.3 minutes over its 30
-minutes. Where a bench needs only the code (the model, a mismatch sample), it searches by
+layouts the rest. A second one, on the same benches with a test added, gave the same figures
+in 23.4 minutes and 142 CPU-minutes (autodbl's benches 16.5 minutes, its faults 3.8), so these
+times move by a quarter from one run to the next on this machine.
+The budget for CI is 30 minutes and 200 CPU-minutes: met by the second, and by the first
+except 1.3 minutes of wall time. Where a bench needs only the code (the model, a mismatch sample), it searches by
 bisection, since the frequency falls as the code rises; each run stops where its figures have
 settled (`doc/design_notes.md`, Benches). The transient decks use ngspice's KLU solver, which
 halves a chain run against the default solver with the same time points; `.noise` keeps the

@@ -729,7 +729,7 @@ free-running chain at 3 ns, the nominal steady run at 5 ns and a sample's at 3 n
 within 0.006 dB of the longer run's), noopiter in the chain decks, `op.sp` and `ref_pm.sp`, one
 operating point fewer in `ref_pm.sp`, and KLU in the bias block's deck (37 % less time, figures
 equal to seven digits). A model run now takes 7.8 to 9.8 minutes in a whole sign-off, and the
-whole `.ci/run` 31.3 minutes and 184 CPU-minutes. A drive stepped through the four swings in
+whole `.ci/run` 31.3 minutes and 184 CPU-minutes (23.4 and 142 in a second run). A drive stepped through the four swings in
 one 2.7 ns run was tried and dropped: 0.6 ns after each step the core's conductance was still
 0.2 to 0.5 % short of the separate runs' and the output at ss_hot 0.024 dB low.
 
