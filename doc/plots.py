@@ -13,18 +13,19 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import spectrum  # noqa: E402
 from measure.sparam import mixed_mode, read_wrdata, rollett  # noqa: E402
+
+# the chain bench's own run lengths, so that the plots read its waveforms where it does
+from chain import COLD_STOP, STEADY_STOP, WINDOW  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 BLOCKS = ("bias", "osc", "buf", "amp", "dbl")
 CHECK = ROOT / "build/signoff/autodbl/spec"
 OUT = ROOT / "doc"
-COLD_STOP = 8e-9
-STEADY_STOP = 5e-9
-WINDOW = 2e-9
 
 
 def need(path):
